@@ -1,0 +1,280 @@
+Design review
+=============
+
+Each row is one finding against the plan: the case that fails, its severity,
+the fix or the reason for none, and the test or run that covers it. A finding
+on a part that is not built yet names the ``signoff/pending`` row that carries
+its rule until the part lands.
+
+The first table holds the findings of "Design review of the windowfit plan"
+(sections R1 to R14). The second holds the cases of a later reading of the
+plan and the specification, which were found by reasoning and were not
+simulated when they were filed. The third holds the findings of the review
+that attacked the plan as amended by those cases.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The shipped macro tables are OpenRAM's bare flip-flop constants
+       (setup 102.5 ps, hold -56 ps) without the 280 to 316 ps clock driver,
+       so the kit-median gate at tt_025C_1v80 misses however good the model.
+     - high
+     - The gate stays on the pin-level tables, relative to the shipped
+       magnitude. A missed corner is left out and listed with its median,
+       and the report adds the clock-driver-corrected histogram and the bare
+       flip-flop as diagnostics.
+     - Not built: ``plan:calibration``, ``plan:calibration:kit-median-scope``,
+       ``plan:corner:tt_025C_1v80``.
+   * - R2
+     - A missed gate turned into a pending row lets CI pass with SIGNOFF OPEN.
+     - high
+     - ``.ci/run`` runs ``windowfit pending check``, which fails on any row
+       that names an accuracy check (signoff's arcs, reference, spec or goals)
+       and accepts only parts not built, left-out parts with their measured
+       error, listed misses of project test cases, and ``tool:`` rows on
+       signoff's logic and arcs. The comparison of generated and committed
+       left-out parts comes with the library writer.
+     - ``PendingGuard.*`` and the ctest cases
+       ``command.pending_guard_fails_on_accuracy_row``,
+       ``command.pending_guard_passes_tool_row`` and
+       ``command.pending_guard_on_the_project_list``. The left-out comparison
+       is not built: ``plan:liberty``.
+   * - R3
+     - Every header says ``process : 1.0``, so a lookup on it falls back to
+       tt and runs slow and fast corners with typical devices on both sides.
+     - medium
+     - The model section is the corner name's first field, checked against
+       sky130.lib.spice. Supply and temperature come from operating_conditions
+       and must match the name. A wrong-kit test uses the name nokit.
+     - Not built: ``plan:corners``, ``plan:fault:process-from-header``.
+   * - R4
+     - At ff_100C_1v65 with a 1.25 ps clock edge, pinv_6's output swings to
+       2.12 V and -0.40 V, past a table of -0.1 to 1.75 V.
+     - high
+     - Sweep at least -(VDD + 0.5 V) to VDD + 0.5 V, extrapolate linearly
+       with matching slope, and count accepted points outside the grid.
+     - Not built: ``plan:device-tables``, ``plan:fault:clamped-device-tables``.
+   * - R5
+     - sky130_fd_sc_hd templates hold placeholder indices, so a grid taken
+       from the header is wrong and kit points are too coarse for 5% or 2 ps.
+     - high
+     - Axis order from the template, index values from each cell's own
+       tables, and a refinement step between points.
+     - Not built: ``plan:liberty``, ``plan:measure``.
+   * - R6
+     - Full-macro reference bisection costs 54 to 179 CPU-hours per corner.
+     - high
+     - Hoisted model cards, defined start states, KLU, several experiments
+       per transient, a reference study before the counts are fixed.
+     - Not built: ``plan:reference``.
+   * - R7
+     - Workers exceed memory, and a killed worker would be cached as a result.
+     - high
+     - Pool sized from measured peak memory. Only deterministic simulator
+       failures are stored.
+     - Not built: ``plan:reference``, ``plan:fault:cached-crash``.
+   * - R8
+     - The macro surrogate on every table entry does not fit CI on 2 cores.
+     - high
+     - CI runs the fixed sample of ``config/ci.toml`` and recomputes
+       committed entries within 0.5 ps. Each stage prints its time.
+     - ``.ci/run`` prints the time of each stage. The fixed sample is not
+       built: ``plan:ci-sample``.
+   * - R9
+     - A device sweep with sources per geometry is quadratic in geometries
+       (73 minutes at tt) and its tables take 2.6 GB.
+     - medium
+     - Shared gate and drain sources, float32 tables cached outside
+       ``build/`` and never committed.
+     - Not built: ``plan:device-tables``.
+   * - R10
+     - addr0 bits drive different predecoder inputs, so one search across
+       the bus mixes different boundaries.
+     - high
+     - Pin classes from the whole output fanout on the netlist in use.
+     - Not built: ``plan:extraction``.
+   * - R11
+     - The capture clock moves with the data held in the other flip-flops.
+     - high
+     - Every deck states the background, setup and hold never share a
+       transient, and each transient records the clock driver's crossing.
+     - Not built: ``plan:background``, ``plan:reference``.
+   * - R12
+     - A 0.5 ps one-point equivalence test is as wide as the resolution.
+     - medium
+     - Each search is confirmed by single-experiment transients at both
+       bounds, with a fallback to one experiment per transient.
+     - Not built: ``plan:reference``.
+   * - R13
+     - Layout pin RC was dropped without being listed.
+     - high
+     - Layout pin RC stays a planned part, and the report states empty pin
+       RC until then.
+     - Listed: ``plan:pin-rc``.
+   * - R14
+     - With a layout netlist the bits of a bus differ, yet a 32-way search
+       would still run and the plain 25% bound would stay.
+     - medium
+     - Pin classes are formed again on the netlist in use, and the bound
+       follows the netlist kind.
+     - Not built: ``plan:extraction``, ``plan:pin-rc``.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The macro constraint grid is 1.25, 5 and 40 ps on both axes, while
+       sky130_fd_sc_hd allows 5 ns at ss_n40C_1v28 (its
+       default_max_transition), so OpenSTA extrapolates far past the last
+       simulated point. Read from the kit Liberty files. An OpenSTA probe
+       during the review of the amendments (dfxtp_1 through buf_1 into addr0
+       at ss_n40C_1v28, not committed) gave 5.5 ns at the macro pin.
+     - high
+     - Both axes end at the largest legal slew of the corner, converted to
+       the macro's slew thresholds. The added points are simulated, and an
+       anchor and check points sit at the slow end.
+     - Not built: ``plan:measure:slow-end-slews``.
+   * - S2
+     - The macro kit-median row either keeps CI red at a left-out corner or
+       judges an empty library, and the sample cells are never compared with
+       the kit.
+     - high
+     - The gate judges the sample cells at every corner where the kit ships
+       them, and a macro's row exists only for a written corner.
+     - Not built: ``plan:calibration:kit-median-scope``.
+   * - S3
+     - A reference search keyed by its transients' deck hashes loses every
+       key when the surrogate moves by 0.05 ps, and reference and calibration
+       depend on each other.
+     - high
+     - Finished searches are keyed without bracket or edge times, and
+       anchor searches start from the uncalibrated surrogate.
+     - Not built: ``plan:reference:search-key``.
+   * - S4
+     - No gate times whole paths, so a table with swapped axes, or used
+       outside its grid, passes every check point.
+     - high
+     - A timed-paths gate with OpenSTA on the written libraries against
+       ngspice at every written corner.
+     - Not built: ``plan:sta-paths``.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ss_100C_1v40 and ss_n40C_1v28 load the same section of one model
+       file, so a search key without temperature, supply, arc, edge, pin
+       class and hoisted-card set serves one corner's result to the other.
+     - high
+     - The key is a canonical search description: model section, ``.temp``,
+       supply, netlist and hoisted-card hashes, class and bit, arc, edge,
+       related pin, background, table point, criteria, window, resolution,
+       stimulus writer and ngspice version. A unit test changes each field.
+     - Not built: ``plan:reference:search-key``.
+   * - D2
+     - Plain ngspice on the kit's inv_1 netlist against the kit's own tables
+       had a median error of 28.8% at ss_100C_1v40 and 41.4% at ss_n40C_1v28
+       (probe during this review, first slew row only, not committed), so
+       the sample-cell gate at the ss corners judges the kit's drift.
+     - high
+     - All four cells are measured against the kit at every corner before
+       the gate is set, and the fault runs and timed paths do not depend on
+       a cell that may be left out.
+     - Not built: ``plan:calibration:kit-median-scope``.
+   * - D3
+     - A full-macro path bisection costs hours, so the timed-paths gate
+       cannot run inside CI, and a path deck has no table point for a key.
+     - high
+     - The main job computes the paths and stores them under a path-deck
+       key, and CI reads them.
+     - Not built: ``plan:sta-paths``.
+   * - D4
+     - A slack difference is dominated by the launch cell's own error
+       (about 100 ps at ss_n40C_1v28 within the 5% delay bound), and the
+       written library has no buffer cell.
+     - high
+     - The macro pin's arrival and slew from ngspice are given to OpenSTA,
+       so only the macro side is compared, and the buffer is inv_1 followed
+       by inv_4.
+     - Not built: ``plan:sta-paths``.
+   * - D5
+     - sky130_fd_sc_hd measures slew at 20 and 80% and the macro at 10 and
+       90%, so an axis ending at 5.0 ns misses a legal 5.0 ns cell slew.
+     - medium
+     - The axis ends at the corner's default_max_transition converted by the
+       two headers' slew thresholds (2.0, 2.0, 13.3 and 6.67 ns).
+     - Not built: ``plan:measure:slow-end-slews``.
+   * - D6
+     - addr0, wmask0 and addr1 ship max_transition 0.04 ns, so every
+       extended point is illegal if copied, and dropping it allows slews the
+       macro never carried.
+     - medium
+     - Each pin's max_transition is its last characterised axis value, and
+       the report says so.
+     - Not built: ``plan:liberty``.
+   * - D7
+     - A 13.3 ns ramp makes a reference transient tens of times longer, and
+       a bracket taken from the 40 ps neighbour needs more than eight
+       doublings to reach a setup that moves by 3.8 ns along one axis.
+     - medium
+     - One slow-end transient is measured in the reference study first, the
+       axis gets log-spaced points, and brackets start from a slope
+       extrapolation.
+     - Not built: ``plan:measure:slow-end-slews``.
+   * - D8
+     - The macros ship constant tables at one corner, so a macro kit-median
+       row is never generated, and a left-out arc leaves its pin silently
+       unconstrained in OpenSTA.
+     - medium
+     - A whole pin class or corner is left out rather than one arc, and the
+       timed-paths gate fails on any pin with no check.
+     - Not built: ``plan:calibration:kit-median-scope``, ``plan:sta-paths``.
+   * - D9
+     - Check searches start from the calibrated surrogate, which needs the
+       anchors, so the reference stage still waits for calibration.
+     - medium
+     - The stage runs anchors, then calibration, then checks, and
+       ``reference --verify`` compares within the resolution.
+     - Not built: ``plan:reference:search-key``.
+   * - D10
+     - A pivot rule relative to the column is blind to scale: 1 ohm to a
+       node held by 1e-14 S is called singular, and a node held only by
+       1e-20 S is solved. Dense and sparse orders differ.
+     - medium
+     - No change to the rule, which is the plan's. The first case has a
+       condition number near 1e14, where double precision keeps under three
+       digits, and the exact mode solves it. The second is solved as posed.
+       Both paths measure a pivot against the same original column, and the
+       tests force each path. Inductors have no stamp and no L card yet.
+     - ``LinearSolve.WeakPathBelowTheToleranceIsSingularInDouble``,
+       ``LinearSolve.UniformlySmallColumnSolves``,
+       ``LinearSolve.BothPathsNameTheSameColumnAfterReordering``,
+       ``LinearSolve.PivotToleranceEdges``. Not built: ``plan:inductor``.

@@ -1,0 +1,13 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace windowfit::app {
+
+int command_op(const std::vector<std::string>& arguments);
+int command_lint(const std::vector<std::string>& arguments);
+int command_bench(const std::vector<std::string>& arguments);
+int command_pending(const std::vector<std::string>& arguments);
+
+}

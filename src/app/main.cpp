@@ -1,0 +1,46 @@
+#include "app/commands.h"
+
+#include <exception>
+#include <iostream>
+
+namespace {
+
+const char* usage = R"(usage: windowfit COMMAND [ARGUMENTS]
+
+  op DECK [--exact]         DC operating point of a linear deck
+  lint DECK                 topology check alone
+  bench dc DIR [--runs D]   windowfit against ngspice .op on every deck of DIR
+  bench mna [--sizes N...]  factor-and-solve time of resistor ladders
+  pending check FILE        rows that may not stand on the pending list
+)";
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    std::string command = argv[1];
+    std::vector<std::string> arguments(argv + 2, argv + argc);
+    try {
+        if (command == "op")
+            return windowfit::app::command_op(arguments);
+        if (command == "lint")
+            return windowfit::app::command_lint(arguments);
+        if (command == "bench")
+            return windowfit::app::command_bench(arguments);
+        if (command == "pending")
+            return windowfit::app::command_pending(arguments);
+        if (command == "help" || command == "--help" || command == "-h") {
+            std::cout << usage;
+            return 0;
+        }
+        std::cerr << "windowfit: unknown command " << command << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "windowfit " << command << ": " << error.what() << "\n";
+        return 1;
+    }
+}

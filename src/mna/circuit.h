@@ -1,0 +1,69 @@
+#pragma once
+
+#include <boost/multiprecision/cpp_int.hpp>
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace windowfit::mna {
+
+using Rational = boost::multiprecision::cpp_rational;
+
+enum class ElementKind { resistor, capacitor, voltage_source, current_source, vccs };
+
+struct SourceLocation {
+    std::string file;
+    int line = 0;
+};
+
+// value units: resistor ohm, capacitor farad, voltage source volt,
+// current source ampere, vccs siemens
+struct Element {
+    ElementKind kind;
+    std::string name;
+    int p = 0;
+    int q = 0;
+    int c = 0;
+    int d = 0;
+    Rational value;
+    SourceLocation where;
+};
+
+// node 0 is ground; SPICE names "0" and "gnd" both map to it
+class Circuit {
+public:
+    Circuit();
+
+    int node(const std::string& name);
+    int find_node(const std::string& name) const;
+    const std::string& node_name(int index) const;
+    int node_count() const;
+
+    void add(Element element);
+    const std::vector<Element>& elements() const;
+
+    // voltage sources in netlist order, each with a branch-current unknown
+    int branch_count() const;
+    int unknown_count() const;
+    int branch_index(int element_index) const;
+    std::string unknown_name(int unknown) const;
+
+    std::string title;
+
+private:
+    std::vector<std::string> node_names_;
+    std::map<std::string, int> node_index_;
+    std::vector<Element> elements_;
+    std::vector<int> branch_of_element_;
+    std::vector<int> element_of_branch_;
+};
+
+class InputError : public std::runtime_error {
+public:
+    InputError(const SourceLocation& where, const std::string& message);
+    SourceLocation where;
+};
+
+}

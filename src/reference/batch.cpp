@@ -1,0 +1,157 @@
+#include "reference/batch.h"
+
+#include "mna/topology.h"
+#include "spice/deck.h"
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+namespace windowfit::reference {
+
+namespace {
+
+void write_file(const std::filesystem::path& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+    if (!out)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+std::string tail(const std::filesystem::path& path, size_t lines)
+{
+    std::ifstream in(path);
+    std::vector<std::string> kept;
+    for (std::string line; std::getline(in, line);) {
+        kept.push_back(line);
+        if (kept.size() > lines)
+            kept.erase(kept.begin());
+    }
+    std::string text;
+    for (const auto& line : kept)
+        text += "  " + line + "\n";
+    return text;
+}
+
+int run_ngspice(const std::filesystem::path& folder)
+{
+    pid_t child = fork();
+    if (child < 0)
+        throw std::runtime_error("cannot start ngspice: fork failed");
+    if (child == 0) {
+        if (chdir(folder.c_str()) != 0)
+            _exit(126);
+        int log = open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (log < 0)
+            _exit(126);
+        dup2(log, STDOUT_FILENO);
+        dup2(log, STDERR_FILENO);
+        setenv("OMP_NUM_THREADS", "1", 1);
+        execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    if (waitpid(child, &status, 0) < 0)
+        throw std::runtime_error("lost the ngspice process");
+    if (WIFSIGNALED(status))
+        return 128 + WTERMSIG(status);
+    return WEXITSTATUS(status);
+}
+
+}
+
+OperatingPoint run_operating_point(const mna::Circuit& circuit, const std::filesystem::path& run_folder)
+{
+    auto findings = mna::check_topology(circuit);
+    if (!findings.empty())
+        throw mna::TopologyError(std::move(findings));
+
+    std::filesystem::remove_all(run_folder);
+    std::filesystem::create_directories(run_folder);
+    write_file(run_folder / ".spiceinit", "set num_threads=1\n");
+    write_file(run_folder / "deck.sp", spice::write_deck(circuit, ".control\nset filetype=ascii\nop\nwrite op.raw\nquit\n.endc\n"));
+
+    int status = run_ngspice(run_folder);
+    std::filesystem::path log = run_folder / "ngspice.log";
+    if (status == 127)
+        throw std::runtime_error("ngspice is not on PATH");
+    if (status != 0)
+        throw std::runtime_error("ngspice exited with status " + std::to_string(status) + " in " +
+                                 run_folder.string() + ":\n" + tail(log, 12));
+    if (!std::filesystem::exists(run_folder / "op.raw"))
+        throw std::runtime_error("ngspice wrote no operating point in " + run_folder.string() + ":\n" + tail(log, 12));
+    return read_ascii_raw(run_folder / "op.raw");
+}
+
+OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
+{
+    std::ifstream in(raw_file);
+    if (!in)
+        throw std::runtime_error("cannot read " + raw_file.string());
+
+    std::vector<std::string> names;
+    OperatingPoint point;
+    int variables = -1;
+    int line_number = 0;
+    auto fail = [&](const std::string& message) {
+        throw std::runtime_error(raw_file.string() + ":" + std::to_string(line_number) + ": " + message);
+    };
+
+    std::string line;
+    enum class Part { header, variables, values } part = Part::header;
+    size_t value_index = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        if (part == Part::header) {
+            if (line.rfind("No. Variables:", 0) == 0)
+                variables = std::stoi(line.substr(14));
+            else if (line.rfind("No. Points:", 0) == 0 && std::stoi(line.substr(11)) != 1)
+                fail("an operating point has one point");
+            else if (line.rfind("Variables:", 0) == 0)
+                part = Part::variables;
+            else if (line.rfind("Binary:", 0) == 0)
+                fail("binary raw file; the deck asks for ascii");
+            continue;
+        }
+        if (part == Part::variables) {
+            if (line.rfind("Values:", 0) == 0) {
+                part = Part::values;
+                continue;
+            }
+            std::istringstream fields(line);
+            int index = 0;
+            std::string name;
+            if (!(fields >> index >> name) || index != static_cast<int>(names.size()))
+                fail("unreadable variable line");
+            names.push_back(name);
+            continue;
+        }
+
+        std::istringstream fields(line);
+        std::string first;
+        if (!(fields >> first))
+            continue;
+        std::string value_text = first;
+        if (value_index == 0 && !(fields >> value_text))
+            fail("unreadable value line");
+        if (value_index >= names.size())
+            fail("more values than variables");
+        char* end = nullptr;
+        double value = std::strtod(value_text.c_str(), &end);
+        if (end == value_text.c_str() || *end != '\0')
+            fail("unreadable value " + value_text);
+        point.values[names[value_index++]] = value;
+    }
+
+    if (variables < 0 || static_cast<int>(names.size()) != variables || value_index != names.size())
+        throw std::runtime_error(raw_file.string() + ": incomplete raw file");
+    return point;
+}
+
+}

@@ -1,0 +1,87 @@
+#include "spice/deck.h"
+
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+namespace windowfit::spice {
+
+namespace {
+
+char letter_of(mna::ElementKind kind)
+{
+    switch (kind) {
+    case mna::ElementKind::resistor: return 'r';
+    case mna::ElementKind::capacitor: return 'c';
+    case mna::ElementKind::voltage_source: return 'v';
+    case mna::ElementKind::current_source: return 'i';
+    case mna::ElementKind::vccs: return 'g';
+    }
+    throw std::invalid_argument("unknown element kind");
+}
+
+// refuse names the reader would split or cut at a comment
+bool writable(const std::string& word)
+{
+    if (word.empty() || word == "$")
+        return false;
+    for (char letter : word) {
+        if (std::isspace(static_cast<unsigned char>(letter)) || letter == ';')
+            return false;
+    }
+    return true;
+}
+
+std::string node_field(const mna::Circuit& circuit, const mna::Element& element, int node)
+{
+    const std::string& name = circuit.node_name(node);
+    if (!writable(name))
+        throw std::invalid_argument("element " + element.name + ": node name '" + name + "' cannot be written to a deck");
+    return name;
+}
+
+std::string value_field(const mna::Element& element)
+{
+    double value = element.value.convert_to<double>();
+    if (!std::isfinite(value))
+        throw std::invalid_argument("element " + element.name + ": value does not fit a double");
+    char text[32];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
+}
+
+std::string write_deck(const mna::Circuit& circuit, const std::string& analysis_lines)
+{
+    if (circuit.title.find_first_of("\r\n") != std::string::npos)
+        throw std::invalid_argument("circuit title spans more than one line");
+    std::string deck = circuit.title + "\n";
+
+    // element cards
+    for (const mna::Element& element : circuit.elements()) {
+        char letter = letter_of(element.kind);
+        if (!writable(element.name) ||
+            std::tolower(static_cast<unsigned char>(element.name[0])) != letter) {
+            throw std::invalid_argument("element name '" + element.name + "' must start with '" +
+                                        std::string(1, letter) + "' to be written to a deck");
+        }
+
+        std::string card = element.name + " " + node_field(circuit, element, element.p) + " " +
+                           node_field(circuit, element, element.q);
+        if (element.kind == mna::ElementKind::vccs)
+            card += " " + node_field(circuit, element, element.c) + " " + node_field(circuit, element, element.d);
+        if (element.kind == mna::ElementKind::voltage_source || element.kind == mna::ElementKind::current_source)
+            card += " dc";
+        deck += card + " " + value_field(element) + "\n";
+    }
+
+    deck += analysis_lines;
+    if (!analysis_lines.empty() && analysis_lines.back() != '\n')
+        deck += "\n";
+    deck += ".end\n";
+    return deck;
+}
+
+}

@@ -1,0 +1,50 @@
+# windowfit
+
+windowfit characterises setup and hold of the sky130 SRAM macros at supplies and temperatures that the shipped macro Liberty does not cover, for a low-voltage sensor chip that runs them below 1.8 V. It samples the transistors once per corner with ngspice, bisects setup and hold on its own MNA transient solver of each macro's cut input-capture paths, and spends full ngspice runs only on calibration anchors and checks. The result is setup_rising and hold_rising tables that OpenSTA and Yosys read.
+
+The MNA core is built: the circuit graph, element stamps, the topology check, dense and sparse LU, the reader for linear SPICE decks and the DC bench against ngspice. Every other part of the method stands on `signoff/pending` until it is built. The method is described in `doc/`, and the design review table is `doc/design_review.rst`.
+
+## Building
+
+```sh
+cmake -S . -B build
+cmake --build build -j
+```
+
+The build needs CMake, a C++17 compiler, Eigen 3.4, Boost 1.83 (Multiprecision, Program_options, JSON), GoogleTest and toml++. `.ci/run` installs them from Debian's packages. The compiler flags are portable (`-O2`), with no tuning for the build host.
+
+## Main job
+
+The main job is not built yet. Until it is, the command below runs the MNA core on the worked example of "Modified nodal analysis" (section The template) in exact arithmetic:
+
+```sh
+build/bin/windowfit op tests/cases/dc/worked_example.sp --exact
+```
+
+It prints `v(1) = 6`, `v(2) = 24/5` and `i(v1) = -3/5`.
+
+| Command | Result |
+|---|---|
+| `windowfit op DECK [--exact]` | DC operating point: every node voltage and voltage-source current by name, as fractions with `--exact` |
+| `windowfit lint DECK` | topology check alone: exit 0 when clean, otherwise every source loop and every node with no path to ground by name |
+| `windowfit bench dc DIR` | windowfit against ngspice `.op` on each deck of DIR, one run folder each under `build/runs/dc/`, printed as `name = number` |
+| `windowfit bench mna` | factor-and-solve time of resistor ladders of 10 to 10,000 nodes, dense and sparse |
+| `windowfit pending check FILE` | fails on a pending row that names an accuracy check instead of a part |
+
+Each deck sent to ngspice passes the topology check first, and a deck that fails it is not run.
+
+## Tests
+
+```sh
+cmake -S . -B build && cmake --build build -j && ctest --test-dir build --output-on-failure
+```
+
+The unit tests are GoogleTest suites in `tests/unit/`. Test decks written by the project are in `tests/cases/`, and deliberate test bugs are patches in `tests/faults/`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine, next to ngspice-45 and the sky130A kit in `$PDK_ROOT`. `signoff run signoff/windowfit.toml` judges the project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on the pending list.
+
+`signoff/pending` lists every part, cell, corner and fault that is not built yet, and each listed miss of a project test case. An accuracy gate never stands on it. `.ci/run` builds, runs the tests, checks the pending list, runs `signoff run` whole and prints the list.
+
+ngspice-45 comes with the machine. Debian serves ngspice 44.2 only, so `.ci/run` installs that package when no ngspice is on the path, and the DC bench then runs on 44.2.
