@@ -1,19 +1,20 @@
 #include "app/commands.h"
 
 #include "app/pending.h"
+#include "measure/dc_compare.h"
 #include "mna/solve.h"
 #include "mna/topology.h"
 #include "reference/batch.h"
 #include "spice/reader.h"
 
 #include <boost/program_options.hpp>
-#include <toml++/toml.hpp>
 
 #include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <map>
 
@@ -56,37 +57,11 @@ std::string figure_name(const std::string& stem)
     return name;
 }
 
-bool is_voltage(const std::string& unknown)
+void print_errors(const std::string& prefix, const measure::DcErrors& errors)
 {
-    return unknown.rfind("v(", 0) == 0;
+    std::cout << prefix << "voltage_error_fv = " << figure(errors.voltage_fv) << "\n";
+    std::cout << prefix << "current_error_fa = " << figure(errors.current_fa) << "\n";
 }
-
-// worst differences of one deck in fV and fA, because two double solves of a
-// linear deck agree to rounding and coarser units would print long exponents
-struct Errors {
-    double voltage_fv = 0;
-    double current_fa = 0;
-
-    void add(const std::string& unknown, double difference)
-    {
-        if (is_voltage(unknown))
-            voltage_fv = std::max(voltage_fv, std::abs(difference) * 1e15);
-        else
-            current_fa = std::max(current_fa, std::abs(difference) * 1e15);
-    }
-
-    void widen(const Errors& other)
-    {
-        voltage_fv = std::max(voltage_fv, other.voltage_fv);
-        current_fa = std::max(current_fa, other.current_fa);
-    }
-
-    void print(const std::string& prefix) const
-    {
-        std::cout << prefix << "voltage_error_fv = " << figure(voltage_fv) << "\n";
-        std::cout << prefix << "current_error_fa = " << figure(current_fa) << "\n";
-    }
-};
 
 int bench_dc(const std::vector<std::string>& arguments)
 {
@@ -110,68 +85,39 @@ int bench_dc(const std::vector<std::string>& arguments)
     if (decks.empty())
         throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
 
-    // hand-calculated operating points, exact, keyed by deck stem
-    toml::table hand;
+    measure::HandValues hand;
     fs::path hand_file = folder / "hand.toml";
-    if (fs::exists(hand_file)) {
-        try {
-            hand = toml::parse_file(hand_file.string());
-        } catch (const toml::parse_error& error) {
-            throw mna::InputError({hand_file.string(), static_cast<int>(error.source().begin.line)},
-                                  std::string(error.description()));
-        }
-    }
+    if (fs::exists(hand_file))
+        hand = measure::read_hand_values(hand_file.string());
+    for (const auto& [stem, line] : hand.deck_lines)
+        if (!fs::exists(folder / (stem + ".sp")))
+            throw mna::InputError({hand_file.string(), line}, "no deck " + stem + ".sp for these hand values");
 
-    Errors worst;
-    Errors worst_hand;
-    int hand_decks = 0;
+    measure::DcErrors worst;
+    measure::DcErrors worst_hand;
     for (const auto& deck : decks) {
         std::string stem = deck.stem().string();
         mna::Circuit circuit = spice::read_deck(deck.string());
         auto solution = mna::solve_dc(circuit);
         auto reference = reference::run_operating_point(circuit, runs / stem);
 
-        Errors errors;
-        for (size_t index = 0; index < solution.names.size(); ++index) {
-            const std::string& unknown = solution.names[index];
-            auto found = reference.values.find(unknown);
-            if (found == reference.values.end())
-                throw std::runtime_error(deck.string() + ": ngspice gave no " + unknown);
-            errors.add(unknown, solution.values[index] - found->second);
-        }
+        auto comparison = measure::compare_dc(solution.names, solution.values, reference.values, deck.string());
+        std::ofstream(runs / stem / "compare.json") << boost::json::serialize(comparison.record) << "\n";
         std::string name = figure_name(stem);
-        errors.print(name + "_");
-        worst.widen(errors);
+        print_errors(name + "_", comparison.errors);
+        worst.widen(comparison.errors);
 
-        if (auto expected = hand[stem].as_table()) {
-            Errors against_hand;
-            for (const auto& [key, value] : *expected) {
-                auto text = value.value<std::string>();
-                if (!text)
-                    throw mna::InputError({hand_file.string(), static_cast<int>(value.source().begin.line)},
-                                          "hand value of " + std::string(key.str()) + " is not a string");
-                auto position = std::find(solution.names.begin(), solution.names.end(), std::string(key.str()));
-                if (position == solution.names.end())
-                    throw mna::InputError({hand_file.string(), static_cast<int>(value.source().begin.line)},
-                                          stem + " has no unknown " + std::string(key.str()));
-                double computed = solution.values[static_cast<size_t>(position - solution.names.begin())];
-                against_hand.add(*position, computed - static_cast<double>(mna::Rational(*text)));
-            }
-            against_hand.print(name + "_hand_");
-            worst_hand.widen(against_hand);
-            ++hand_decks;
+        auto expected = hand.decks.find(stem);
+        if (expected != hand.decks.end()) {
+            auto errors = measure::compare_hand(solution.names, solution.values, expected->second, hand.file);
+            print_errors(name + "_hand_", errors);
+            worst_hand.widen(errors);
         }
     }
 
-    for (const auto& [key, value] : hand)
-        if (std::find_if(decks.begin(), decks.end(), [&](const fs::path& deck) { return deck.stem() == key.str(); }) ==
-            decks.end())
-            throw mna::InputError({hand_file.string(), static_cast<int>(value.source().begin.line)},
-                                  "no deck " + std::string(key.str()) + ".sp for these hand values");
-
-    worst.print("worst_");
-    if (hand_decks > 0)
-        worst_hand.print("worst_hand_");
+    print_errors("worst_", worst);
+    if (!hand.decks.empty())
+        print_errors("worst_hand_", worst_hand);
     return 0;
 }
 

@@ -1,0 +1,2 @@
+[worked_example]
+"v(1)" = 6

@@ -1,0 +1,3 @@
+[worked_example]
+"v(1)" = "6"
+"v(2)" = 24/5
