@@ -1,0 +1,107 @@
+MNA core
+========
+
+The MNA core builds and solves the modified nodal equations of a linear
+circuit. It is the base of the transient solver and of the deck lint that
+guards every ngspice run. The formulation and the stamps follow "Modified
+nodal analysis" (section The template).
+
+Unknowns
+--------
+
+The unknowns are the node voltages with ground removed, in the order the
+nodes first appear, followed by one branch current for each voltage source
+in netlist order. Node ``0`` and ``gnd`` are ground. Names are lower case,
+as ngspice prints them: ``v(node)`` for a node and ``i(vname)`` for a
+source current.
+
+Stamps
+------
+
+Every current is counted from an element's first node through the element
+to its second node, which is also the direction of SPICE's I, V and G cards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Matrix entries
+     - Right-hand side
+   * - conductance G from p to q
+     - +G at (p,p) and (q,q), -G at (p,q) and (q,p)
+     - none
+   * - current source s from p to q
+     - none
+     - -s at p, +s at q
+   * - voltage source e_p - e_q = s, branch k
+     - +1 at (p,k) and (k,p), -1 at (q,k) and (k,q)
+     - s at k
+   * - VCCS g (e_c - e_d) from p to q
+     - +g at (p,c) and (q,d), -g at (p,d) and (q,c)
+     - none
+   * - capacitor C, backward Euler, step h
+     - conductance C/h
+     - (C/h) v_n into p
+   * - capacitor C, trapezoidal, step h
+     - conductance 2C/h
+     - (2C/h) v_n + i_n into p
+
+A source current is negative when the source delivers power. At DC a
+capacitor stamps nothing.
+
+Solving
+-------
+
+Exact mode solves over ``boost::multiprecision::cpp_rational`` with dense
+Gaussian elimination and partial pivoting, where any zero pivot means a
+singular matrix. In double precision, systems of up to 200 unknowns use
+``Eigen::PartialPivLU`` and larger ones ``Eigen::SparseLU`` with COLAMD
+ordering. A pivot at or below 1e-13 of the largest entry of its column in
+the assembled matrix counts as zero on both paths, and the error names the
+node or branch of that column. Because the check is relative to the column,
+a node held only by a very small conductance is still solved as posed.
+
+Topology check
+--------------
+
+Before any solve, a union-find over the branches applies the nonsingularity
+theorem of the same page. It reports every loop of voltage sources and every
+group of nodes with no path to ground, by node name and with the elements
+they meet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Role at DC
+   * - voltage source
+     - source
+   * - resistor, transistor channel, junction
+     - path
+   * - capacitor, current source, VCCS, gate terminal
+     - no path
+
+Negative or cancelling conductances pass the check and are caught at the
+solve. ``windowfit lint`` runs the check alone, and the ngspice runner runs
+it on every circuit before writing a deck, so a deck with a finding is never
+sent.
+
+SPICE subset
+------------
+
+The reader takes R, C, V, I and G cards, ``.op`` and ``.end``, comments,
+continuation lines and SPICE scale suffixes, with values kept as exact
+fractions. Any other card, a wrong field count, a bad number, a zero
+resistance or a duplicate name is an error that names the file and line.
+
+DC bench
+--------
+
+``windowfit bench dc DIR`` solves each deck of DIR and runs ngspice ``.op``
+on the same circuit in ``build/runs/dc/NAME/``, with one thread, where it
+also leaves ``compare.json`` with both values of every unknown. Decks listed
+in ``hand.toml`` of the folder are also compared with their exact
+hand-calculated values. The figures are the worst node-voltage difference in
+fV and the worst source-current difference in fA, per deck and over all
+decks. The sign-off configuration bounds the worst voltage at 1 nV and the
+worst current at 1 pA, ngspice's own abstol.

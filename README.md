@@ -2,7 +2,7 @@
 
 windowfit characterises setup and hold of the sky130 SRAM macros at supplies and temperatures that the shipped macro Liberty does not cover, for a low-voltage sensor chip that runs them below 1.8 V. It samples the transistors once per corner with ngspice, bisects setup and hold on its own MNA transient solver of each macro's cut input-capture paths, and spends full ngspice runs only on calibration anchors and checks. The result is setup_rising and hold_rising tables that OpenSTA and Yosys read.
 
-The MNA core is built: the circuit graph, element stamps, the topology check, dense and sparse LU, the reader for linear SPICE decks and the DC bench against ngspice. Every other part of the method stands on `signoff/pending` until it is built. The method is described in `doc/`, and the design review table is `doc/design_review.rst`.
+The MNA core is built: the circuit graph, element stamps, the topology check, dense and sparse LU, the reader for linear SPICE decks and the DC bench against ngspice. Every other part of the method stands on `signoff/pending` until it is built. The MNA core is described in `doc/mna.rst`, and the design review table is `doc/design_review.rst`.
 
 ## Building
 
