@@ -74,7 +74,7 @@ TEST(DcCompare, AgainstTheRawFile)
 
 TEST(DcCompare, GarbledOrMissingRawFileFails)
 {
-    expect_error_at([] { reference::read_ascii_raw(case_path("raw/garbled.raw")); }, "garbled.raw:12:");
+    expect_error_at([] { reference::read_ascii_raw(case_path("raw/garbled.raw")); }, "garbled.raw:14:");
     expect_error_at([] { reference::read_ascii_raw(case_path("raw/truncated.raw")); }, "truncated.raw: incomplete");
     expect_error_at([] { reference::read_ascii_raw(case_path("raw/no_such.raw")); }, "no_such.raw");
 }
