@@ -145,9 +145,11 @@ Cases of the second reading
      - The macro constraint grid is 1.25, 5 and 40 ps on both axes, while
        sky130_fd_sc_hd allows 5 ns at ss_n40C_1v28 (its
        default_max_transition), so OpenSTA extrapolates far past the last
-       simulated point. Read from the kit Liberty files. An OpenSTA probe
-       during the review of the amendments (dfxtp_1 through buf_1 into addr0
-       at ss_n40C_1v28, not committed) gave 5.5 ns at the macro pin.
+       simulated point. Read from the kit Liberty files. The OpenSTA probe
+       ``tcl/probes/addr_slew.tcl`` (one buf_1 driving the eight addr0 pins,
+       OpenSTA 3.1.0, run on 2026-12-19) gives 5.51 ns at ss_n40C_1v28,
+       1.89 ns at ss_100C_1v40, 0.73 ns at ff_100C_1v65 and 0.86 ns at
+       tt_025C_1v80.
      - high
      - Both axes end at the largest legal slew of the corner, converted to
        the macro's slew thresholds. The added points are simulated, and an

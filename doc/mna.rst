@@ -105,3 +105,34 @@ hand-calculated values. The figures are the worst node-voltage difference in
 fV and the worst source-current difference in fA, per deck and over all
 decks. The sign-off configuration bounds the worst voltage at 1 nV and the
 worst current at 1 pA, ngspice's own abstol.
+
+Solver speed
+------------
+
+``windowfit bench mna`` times one factor and solve of a resistor ladder
+(series 100 ohm, shunt 10 kohm, one source) on each path. It is a benchmark
+and gates nothing. The figures below come from one run of the release build
+of commit 44fa6b9 on 2026-12-19, on the 8-core development machine with
+other jobs running, so they show the growth rather than a fixed speed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - Dense (ms)
+     - Sparse (ms)
+   * - 10
+     - 0.0027
+     - 0.0097
+   * - 100
+     - 0.28
+     - 0.087
+   * - 1,000
+     - 128
+     - 1.27
+   * - 10,000
+     - 123,000
+     - 9.4
+
+The sparse path grows about linearly with the ladder, and dense LU about
+with the cube of its size.

@@ -73,10 +73,12 @@ std::vector<double> solve_sparse(const MnaSystem<double>& system, const std::vec
     if (lu.info() != Eigen::Success) {
         // Eigen reports the first zero column of the factorisation as 1-based text only
         std::string text = lu.lastErrorMessage();
-        auto at = text.rfind(' ');
-        int factor_column = at == std::string::npos ? 0 : std::max(0, std::atoi(text.c_str() + at + 1) - 1);
-        int column = original[static_cast<size_t>(std::min(factor_column, size - 1))];
-        throw SingularMatrix(column, "sparse LU: " + text);
+        const std::string marker = "ZERO COLUMN AT ";
+        auto at = text.find(marker);
+        int factor_column = at == std::string::npos ? 0 : std::atoi(text.c_str() + at + marker.size());
+        if (factor_column < 1 || factor_column > size)
+            throw std::runtime_error("sparse LU failed: " + text);
+        throw SingularMatrix(original[static_cast<size_t>(factor_column - 1)], "sparse LU: " + text);
     }
 
     std::vector<double> pivots = lu.pivots();
