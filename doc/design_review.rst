@@ -48,7 +48,7 @@ Review of the plan
        ``command.pending_guard_fails_on_accuracy_row``,
        ``command.pending_guard_passes_tool_row`` and
        ``command.pending_guard_on_the_project_list``. The left-out comparison
-       is not built: ``plan:liberty``.
+       is not built: ``plan:library-writer``.
    * - R3
      - Every header says ``process : 1.0``, so a lookup on it falls back to
        tt and runs slow and fast corners with typical devices on both sides.
@@ -70,19 +70,19 @@ Review of the plan
      - high
      - Axis order from the template, index values from each cell's own
        tables, and a refinement step between points.
-     - Not built: ``plan:liberty``, ``plan:measure``.
+     - Not built: ``plan:library-writer``, ``plan:measure``.
    * - R6
      - Full-macro reference bisection costs 54 to 179 CPU-hours per corner.
      - high
      - Hoisted model cards, defined start states, KLU, several experiments
        per transient, a reference study before the counts are fixed.
-     - Not built: ``plan:reference``.
+     - Not built: ``plan:reference-sessions``.
    * - R7
      - Workers exceed memory, and a killed worker would be cached as a result.
      - high
      - Pool sized from measured peak memory. Only deterministic simulator
        failures are stored.
-     - Not built: ``plan:reference``, ``plan:fault:cached-crash``.
+     - Not built: ``plan:reference-sessions``, ``plan:fault:cached-crash``.
    * - R8
      - The macro surrogate on every table entry does not fit CI on 2 cores.
      - high
@@ -108,13 +108,13 @@ Review of the plan
      - high
      - Every deck states the background, setup and hold never share a
        transient, and each transient records the clock driver's crossing.
-     - Not built: ``plan:background``, ``plan:reference``.
+     - Not built: ``plan:background``, ``plan:reference-sessions``.
    * - R12
      - A 0.5 ps one-point equivalence test is as wide as the resolution.
      - medium
      - Each search is confirmed by single-experiment transients at both
        bounds, with a fallback to one experiment per transient.
-     - Not built: ``plan:reference``.
+     - Not built: ``plan:reference-sessions``.
    * - R13
      - Layout pin RC was dropped without being listed.
      - high
@@ -170,7 +170,7 @@ Cases of the second reading
      - high
      - Finished searches are keyed without bracket or edge times, and
        anchor searches start from the uncalibrated surrogate.
-     - Not built: ``plan:reference:search-key``.
+     - Not built: ``plan:reference-sessions:search-key``.
    * - S4
      - No gate times whole paths, so a table with swapped axes, or used
        outside its grid, passes every check point.
@@ -200,7 +200,7 @@ Review of the amended plan
        supply, netlist and hoisted-card hashes, class and bit, arc, edge,
        related pin, background, table point, criteria, window, resolution,
        stimulus writer and ngspice version. A unit test changes each field.
-     - Not built: ``plan:reference:search-key``.
+     - Not built: ``plan:reference-sessions:search-key``.
    * - D2
      - Plain ngspice on the kit's inv_1 netlist against the kit's own tables
        had a median error of 28.8% at ss_100C_1v40 and 41.4% at ss_n40C_1v28
@@ -241,7 +241,7 @@ Review of the amended plan
      - medium
      - Each pin's max_transition is its last characterised axis value, and
        the report says so.
-     - Not built: ``plan:liberty``.
+     - Not built: ``plan:library-writer``.
    * - D7
      - A 13.3 ns ramp makes a reference transient tens of times longer, and
        a bracket taken from the 40 ps neighbour needs more than eight
@@ -265,18 +265,21 @@ Review of the amended plan
      - medium
      - The stage runs anchors, then calibration, then checks, and
        ``reference --verify`` compares within the resolution.
-     - Not built: ``plan:reference:search-key``.
+     - Not built: ``plan:reference-sessions:search-key``.
    * - D10
      - A pivot rule relative to the column is blind to scale: 1 ohm to a
        node held by 1e-14 S is called singular, and a node held only by
        1e-20 S is solved. Dense and sparse orders differ.
      - medium
-     - No change to the rule, which is the plan's. The first case has a
-       condition number near 1e14, where double precision keeps under three
-       digits, and the exact mode solves it. The second is solved as posed.
-       Both paths measure a pivot against the same original column, and the
-       tests force each path. Inductors have no stamp and no L card yet.
+     - The rule stays the plan's. The first case has a condition number
+       near 1e14, where double precision keeps under three digits, and the
+       exact mode solves it. The second is solved as posed. Both paths
+       measure a pivot against the largest stamp of the same original
+       column, taken before summing so that cancelling stamps are caught,
+       and the tests force each path. Inductors have no stamp and no L card
+       yet.
      - ``LinearSolve.WeakPathBelowTheToleranceIsSingularInDouble``,
        ``LinearSolve.UniformlySmallColumnSolves``,
        ``LinearSolve.BothPathsNameTheSameColumnAfterReordering``,
+       ``LinearSolve.NearlyCancellingStampsAreSingular``,
        ``LinearSolve.PivotToleranceEdges``. Not built: ``plan:inductor``.

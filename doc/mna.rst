@@ -56,10 +56,13 @@ Exact mode solves over ``boost::multiprecision::cpp_rational`` with dense
 Gaussian elimination and partial pivoting, where any zero pivot means a
 singular matrix. In double precision, systems of up to 200 unknowns use
 ``Eigen::PartialPivLU`` and larger ones ``Eigen::SparseLU`` with COLAMD
-ordering. A pivot at or below 1e-13 of the largest entry of its column in
-the assembled matrix counts as zero on both paths, and the error names the
-node or branch of that column. Because the check is relative to the column,
-a node held only by a very small conductance is still solved as posed.
+ordering. A pivot at or below 1e-13 of the largest stamp in its column
+counts as zero on both paths, and the error names the node or branch of that
+column. The largest stamp is taken before the stamps are summed, so that
+conductances which cancel to a rounding residue (0.1 + 0.2 - 0.3 S) are
+singular and not a residue measured against itself. Because the check is
+relative to the column, a node held only by a very small conductance is
+still solved as posed. A result that is not finite is an error.
 
 Topology check
 --------------
@@ -78,7 +81,9 @@ they meet.
      - source
    * - resistor, transistor channel, junction
      - path
-   * - capacitor, current source, VCCS, gate terminal
+   * - VCCS controlled by its own output pair
+     - path
+   * - capacitor, current source, other VCCS, gate terminal
      - no path
 
 Negative or cancelling conductances pass the check and are caught at the
@@ -90,9 +95,12 @@ SPICE subset
 ------------
 
 The reader takes R, C, V, I and G cards, ``.op`` and ``.end``, comments,
-continuation lines and SPICE scale suffixes, with values kept as exact
-fractions. Any other card, a wrong field count, a bad number, a zero
-resistance or a duplicate name is an error that names the file and line.
+continuation lines and SPICE scale suffixes (atto to tera, ``meg`` and
+``mil``), with values kept as exact fractions. Numbers, suffixes and
+comments are read as ngspice-45 reads them. Any other card, a wrong field
+count, a bad number, a zero resistance, a duplicate name, a name with
+``(``, ``)`` or ``#`` (which ngspice rewrites in its results) or a deck
+without elements is an error that names the file and line.
 
 DC bench
 --------

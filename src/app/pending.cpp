@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <fstream>
+#include <regex>
 
 namespace windowfit::app {
 
@@ -23,9 +24,19 @@ std::vector<std::string> split_key(const std::string& key)
     }
 }
 
-bool has_digit(const std::string& text)
+// a measured figure: a number followed by a percent sign or a unit
+bool states_a_figure(const std::string& text)
 {
-    return std::any_of(text.begin(), text.end(), [](unsigned char c) { return std::isdigit(c); });
+    static const std::regex figure(R"((^|[^\w.])[-+]?[0-9]+(\.[0-9]+)?\s?(%|[fpnum]?[sVAF]|ps|ns|fs)(\W|$))");
+    return std::regex_search(text, figure);
+}
+
+const std::vector<std::string> signoff_checks = {"lock", "logic", "liberty", "arcs", "reference", "spec",
+                                                 "rebuilt", "goals", "faults"};
+
+bool is_signoff_check(const std::string& name)
+{
+    return std::find(signoff_checks.begin(), signoff_checks.end(), name) != signoff_checks.end();
 }
 
 bool ends_with(const std::string& text, const std::string& end)
@@ -35,7 +46,7 @@ bool ends_with(const std::string& text, const std::string& end)
 
 bool names_config(const std::string& name, const std::string& config_name)
 {
-    return name == config_name || name.rfind(config_name + "-", 0) == 0 || name == "*";
+    return name == config_name || name.rfind(config_name + "-", 0) == 0;
 }
 
 }
@@ -85,6 +96,8 @@ std::vector<std::string> pending_violations(const std::vector<PendingRow>& rows,
         if (name == "plan" || name == "miss") {
             if (fields.size() < 2 || fields[1].empty())
                 reject(row, "names no part or case");
+            else if (is_signoff_check(fields[1]))
+                reject(row, "uses signoff's check name " + fields[1] + " where a project key names a part or case");
             continue;
         }
         if (!names_config(name, config_name)) {
@@ -95,12 +108,17 @@ std::vector<std::string> pending_violations(const std::vector<PendingRow>& rows,
         const std::string& check = fields[1];
         std::string item = fields.size() > 2 ? row.key.substr(name.size() + check.size() + 2) : "";
         if (check == "liberty" && ends_with(item, "/present")) {
-            if (!has_digit(row.reason))
-                reject(row, "a left-out part states its measured error");
+            if (item.size() == std::string("/present").size())
+                reject(row, "names no part before /present");
+            else if (!states_a_figure(row.reason))
+                reject(row, "a left-out part states its measured error with its unit");
             continue;
         }
-        if (tool && (check == "logic" || check == "arcs"))
+        if (tool && (check == "logic" || check == "arcs")) {
+            if (row.reason.find_first_not_of(" \t", 5) == std::string::npos)
+                reject(row, "a 'tool:' row says what was seen");
             continue;
+        }
         if (check == "arcs" || check == "reference" || check == "spec" || check == "goals")
             reject(row, "names an accuracy check, which fails CI when missed and is never pending");
         else

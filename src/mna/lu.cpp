@@ -1,6 +1,7 @@
 #include "mna/lu.h"
 
 #include <algorithm>
+#include <cstdio>
 
 namespace windowfit::mna {
 
@@ -25,8 +26,9 @@ public:
 
 std::string pivot_message(int column, double pivot, double largest)
 {
-    return "pivot " + std::to_string(pivot) + " of column " + std::to_string(column) + " against a largest entry of " +
-           std::to_string(largest);
+    char text[120];
+    std::snprintf(text, sizeof text, "pivot %.3g of column %d against a largest stamp of %.3g", pivot, column, largest);
+    return text;
 }
 
 std::vector<double> solve_dense(const MnaSystem<double>& system, const std::vector<double>& maxima)
@@ -98,17 +100,13 @@ std::vector<double> solve_sparse(const MnaSystem<double>& system, const std::vec
 
 std::vector<double> column_maxima(const MnaSystem<double>& system)
 {
-    // summed entries first, so that cancelling stamps count as the zero they are
-    std::vector<Eigen::Triplet<double>> triplets;
-    for (const auto& entry : system.entries())
-        triplets.emplace_back(entry.row, entry.column, entry.value);
-    Eigen::SparseMatrix<double> matrix(system.size(), system.size());
-    matrix.setFromTriplets(triplets.begin(), triplets.end());
-
+    // taken over the stamps before they are summed, because stamps that cancel
+    // leave a rounding residue that would otherwise set its own scale
     std::vector<double> maxima(static_cast<size_t>(system.size()), 0.0);
-    for (int column = 0; column < matrix.outerSize(); ++column)
-        for (Eigen::SparseMatrix<double>::InnerIterator it(matrix, column); it; ++it)
-            maxima[static_cast<size_t>(column)] = std::max(maxima[static_cast<size_t>(column)], std::abs(it.value()));
+    for (const auto& entry : system.entries()) {
+        double& largest = maxima[static_cast<size_t>(entry.column)];
+        largest = std::max(largest, std::abs(entry.value));
+    }
     return maxima;
 }
 

@@ -139,7 +139,7 @@ private:
     std::optional<int> zero_pivot_;
 };
 
-// largest magnitude in each column of the assembled matrix
+// largest stamp magnitude in each column
 std::vector<double> column_maxima(const MnaSystem<double>& system);
 
 enum class LinearSolver { automatic, dense, sparse };

@@ -2,6 +2,8 @@
 
 #include "mna/topology.h"
 
+#include <cmath>
+
 namespace windowfit::mna {
 
 SingularCircuit::SingularCircuit(std::string name, const std::string& detail)
@@ -10,6 +12,16 @@ SingularCircuit::SingularCircuit(std::string name, const std::string& detail)
 }
 
 namespace {
+
+bool is_finite(double value)
+{
+    return std::isfinite(value);
+}
+
+bool is_finite(const Rational&)
+{
+    return true;
+}
 
 void require_topology(const Circuit& circuit)
 {
@@ -29,8 +41,11 @@ DcSolution<Scalar> solve_with(const Circuit& circuit, Solve solve)
     } catch (const SingularMatrix& error) {
         throw SingularCircuit(circuit.unknown_name(error.column), error.what());
     }
-    for (int unknown = 0; unknown < circuit.unknown_count(); ++unknown)
+    for (int unknown = 0; unknown < circuit.unknown_count(); ++unknown) {
         solution.names.push_back(circuit.unknown_name(unknown));
+        if (!is_finite(solution.values[static_cast<size_t>(unknown)]))
+            throw std::runtime_error(circuit.unknown_name(unknown) + " is not finite: a value overflows double precision");
+    }
     return solution;
 }
 

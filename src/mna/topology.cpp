@@ -124,7 +124,12 @@ std::vector<TopologyBranch> topology_branches(const Circuit& circuit)
 {
     std::vector<TopologyBranch> branches;
     for (const auto& element : circuit.elements()) {
-        branches.push_back({element.name, element.p, element.q, dc_role(element.kind)});
+        DcRole role = dc_role(element.kind);
+        // a vccs controlled by its own output pair is a conductance
+        bool own_pair = (element.c == element.p && element.d == element.q) || (element.c == element.q && element.d == element.p);
+        if (element.kind == ElementKind::vccs && own_pair)
+            role = DcRole::path;
+        branches.push_back({element.name, element.p, element.q, role});
         // the controlling terminals of a vccs draw no current, as a gate
         if (element.kind == ElementKind::vccs)
             branches.push_back({element.name, element.c, element.d, DcRole::no_path});

@@ -7,6 +7,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -98,6 +99,7 @@ OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
     std::vector<std::string> names;
     OperatingPoint point;
     int variables = -1;
+    bool operating_point = false;
     int line_number = 0;
     auto fail = [&](const std::string& message) {
         throw std::runtime_error(raw_file.string() + ":" + std::to_string(line_number) + ": " + message);
@@ -109,7 +111,13 @@ OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
     while (std::getline(in, line)) {
         ++line_number;
         if (part == Part::header) {
-            if (line.rfind("No. Variables:", 0) == 0)
+            if (line.rfind("Plotname:", 0) == 0 && line.find("Operating Point") == std::string::npos)
+                fail("the plot is not an operating point: " + line);
+            else if (line.rfind("Plotname:", 0) == 0)
+                operating_point = true;
+            else if (line.rfind("Flags:", 0) == 0 && line.find("real") == std::string::npos)
+                fail("the values are not real: " + line);
+            else if (line.rfind("No. Variables:", 0) == 0)
                 variables = std::stoi(line.substr(14));
             else if (line.rfind("No. Points:", 0) == 0 && std::stoi(line.substr(11)) != 1)
                 fail("an operating point has one point");
@@ -129,6 +137,8 @@ OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
             std::string name;
             if (!(fields >> index >> name) || index != static_cast<int>(names.size()))
                 fail("unreadable variable line");
+            if (std::find(names.begin(), names.end(), name) != names.end())
+                fail("variable " + name + " appears twice");
             names.push_back(name);
             continue;
         }
@@ -149,7 +159,7 @@ OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
         point.values[names[value_index++]] = value;
     }
 
-    if (variables < 0 || static_cast<int>(names.size()) != variables || value_index != names.size())
+    if (!operating_point || variables < 0 || static_cast<int>(names.size()) != variables || value_index != names.size())
         throw std::runtime_error(raw_file.string() + ": incomplete raw file");
     return point;
 }

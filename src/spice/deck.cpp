@@ -21,13 +21,14 @@ char letter_of(mna::ElementKind kind)
     throw std::invalid_argument("unknown element kind");
 }
 
-// refuse names the reader would split or cut at a comment
+// refuse names the reader would split or cut at a comment, or that ngspice rewrites
 bool writable(const std::string& word)
 {
     if (word.empty() || word == "$")
         return false;
     for (char letter : word) {
-        if (std::isspace(static_cast<unsigned char>(letter)) || letter == ';')
+        if (std::isspace(static_cast<unsigned char>(letter)) || letter == ';' || letter == '(' || letter == ')' ||
+            letter == '#')
             return false;
     }
     return true;

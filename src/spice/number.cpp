@@ -79,6 +79,9 @@ mna::Rational parse_number(const std::string& token)
             }
             power += exponent_negative ? -exponent : exponent;
             at = probe;
+        } else if (probe == at + 1) {
+            // ngspice reads a bare e as an empty exponent, so 1ek is 1e3
+            at = probe;
         }
     }
 
@@ -100,6 +103,7 @@ mna::Rational parse_number(const std::string& token)
         case 'n': power -= 9; ++at; break;
         case 'p': power -= 12; ++at; break;
         case 'f': power -= 15; ++at; break;
+        case 'a': power -= 18; ++at; break;
         default: break;
         }
     }

@@ -51,18 +51,15 @@ std::string trim(const std::string& text)
     return text.substr(first, last - first);
 }
 
-// ngspice's inline comments: ';' anywhere, '$' with blanks on both sides
+// ngspice's inline comments: ';' anywhere, '$' and '//' after a blank
 std::string strip_inline_comment(const std::string& line)
 {
     for (size_t i = 0; i < line.size(); ++i) {
         if (line[i] == ';')
             return line.substr(0, i);
-        if (line[i] == '$') {
-            bool blank_before = i == 0 || is_space(line[i - 1]);
-            bool blank_after = i + 1 == line.size() || is_space(line[i + 1]);
-            if (blank_before && blank_after)
-                return line.substr(0, i);
-        }
+        bool blank_before = i == 0 || is_space(line[i - 1]);
+        if (blank_before && (line[i] == '$' || line.compare(i, 2, "//") == 0))
+            return line.substr(0, i);
     }
     return line;
 }
@@ -82,14 +79,11 @@ std::vector<std::string> split_lines(const std::string& text)
     std::vector<std::string> lines;
     size_t start = 0;
     while (start <= text.size()) {
-        size_t end = text.find('\n', start);
+        size_t end = text.find_first_of("\r\n", start);
         if (end == std::string::npos)
             end = text.size();
-        std::string line = text.substr(start, end - start);
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        lines.push_back(line);
-        start = end + 1;
+        lines.push_back(text.substr(start, end - start));
+        start = end + (text.compare(end, 2, "\r\n") == 0 ? 2 : 1);
     }
     return lines;
 }
@@ -129,6 +123,13 @@ std::vector<Card> collect_cards(const std::vector<std::string>& lines, const std
     return cards;
 }
 
+// ngspice prints v(a(1) for a node a(1) and i(v2) for a node v2#branch, so
+// such names could not be matched with its results
+bool rewritten_by_ngspice(const std::string& name)
+{
+    return name.find_first_of("()#") != std::string::npos;
+}
+
 const Shape* shape_of(char letter)
 {
     static const Shape resistor{mna::ElementKind::resistor, "resistor", 2, false, "rname n+ n- value"};
@@ -162,6 +163,8 @@ mna::Element read_element(const Card& card, const std::string& file_label, mna::
     if (shape == nullptr)
         fail(file_label, card.line, "unknown element " + name);
     std::string what = std::string(shape->noun) + " " + name;
+    if (rewritten_by_ngspice(name))
+        fail(file_label, card.line, what + ": the name holds '(', ')' or '#', which ngspice rewrites");
 
     // value fields after the nodes
     std::vector<std::string> rest;
@@ -193,8 +196,12 @@ mna::Element read_element(const Card& card, const std::string& file_label, mna::
 
     // nodes in card order: p, q, then c, d for a vccs
     int* slots[] = {&element.p, &element.q, &element.c, &element.d};
-    for (size_t i = 0; i < shape->nodes; ++i)
-        *slots[i] = circuit.node(card.fields[1 + i]);
+    for (size_t i = 0; i < shape->nodes; ++i) {
+        const std::string& node = card.fields[1 + i];
+        if (rewritten_by_ngspice(node))
+            fail(file_label, card.line, what + ": node name " + node + " holds '(', ')' or '#', which ngspice rewrites");
+        *slots[i] = circuit.node(node);
+    }
     return element;
 }
 
@@ -237,6 +244,8 @@ mna::Circuit read_deck_text(const std::string& text, const std::string& file_lab
         first_line[name] = card.line;
         circuit.add(read_element(card, file_label, circuit));
     }
+    if (circuit.elements().empty())
+        fail(file_label, 1, "the deck holds no element");
     return circuit;
 }
 

@@ -7,6 +7,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 
 namespace windowfit {
 namespace {
@@ -77,6 +78,18 @@ TEST(DcCompare, GarbledOrMissingRawFileFails)
     expect_error_at([] { reference::read_ascii_raw(case_path("raw/garbled.raw")); }, "garbled.raw:14:");
     expect_error_at([] { reference::read_ascii_raw(case_path("raw/truncated.raw")); }, "truncated.raw: incomplete");
     expect_error_at([] { reference::read_ascii_raw(case_path("raw/no_such.raw")); }, "no_such.raw");
+}
+
+TEST(DcCompare, RawFileOfAnotherPlotOrWithTwinNamesFails)
+{
+    auto folder = std::filesystem::path(::testing::TempDir());
+    std::ofstream(folder / "constants.raw") << "Title: t\nPlotname: constants\nFlags: complex\nNo. Variables: 1\n"
+                                               "No. Points: 1\nVariables:\n\t0\tpi\tnotype\nValues:\n 0\t3.14\n";
+    expect_error_at([&] { reference::read_ascii_raw(folder / "constants.raw"); }, "constants.raw:2: the plot is not");
+    std::ofstream(folder / "twins.raw") << "Title: t\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\n"
+                                           "No. Points: 1\nVariables:\n\t0\ti(v2)\tcurrent\n\t1\ti(v2)\tcurrent\n"
+                                           "Values:\n 0\t1\n\t2\n";
+    expect_error_at([&] { reference::read_ascii_raw(folder / "twins.raw"); }, "twins.raw:8: variable i(v2) appears twice");
 }
 
 TEST(HandValues, ReadsFractions)

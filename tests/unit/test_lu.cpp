@@ -105,6 +105,38 @@ Circuit ladder(int nodes)
     return circuit;
 }
 
+// 0.1 + 0.2 - 0.3 S leaves a rounding residue, not an exact zero
+TEST(LinearSolve, NearlyCancellingStampsAreSingular)
+{
+    for (int nodes : {1, 300}) {
+        Circuit circuit = nodes == 1 ? Circuit() : ladder(nodes);
+        add(circuit, ElementKind::current_source, "ix", "0", "a", Rational(1, 1000));
+        add(circuit, ElementKind::resistor, "rx", "a", "0", 10);
+        add(circuit, ElementKind::resistor, "ry", "a", "0", 5);
+        add_vccs(circuit, "gx", "a", "0", "a", "0", Rational(-3, 10));
+        try {
+            mna::solve_dc(circuit);
+            ADD_FAILURE() << "cancelled conductances solved with " << nodes << " ladder nodes";
+        } catch (const mna::SingularCircuit& error) {
+            EXPECT_EQ(error.unknown, "v(a)");
+        }
+    }
+}
+
+TEST(LinearSolve, OverflowIsAnError)
+{
+    Circuit circuit;
+    add(circuit, ElementKind::current_source, "i1", "0", "a", Rational(boost::multiprecision::pow(boost::multiprecision::cpp_int(10), 400)));
+    add(circuit, ElementKind::resistor, "r1", "a", "0", 1000);
+    try {
+        mna::solve_dc(circuit);
+        ADD_FAILURE() << "an infinite voltage was returned";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("v(a) is not finite"), std::string::npos) << error.what();
+    }
+}
+
+
 TEST(LinearSolve, AutomaticChoiceSwitchesAboveTheDenseLimit)
 {
     // 200 unknowns are dense and 201 sparse; both must give the dense answer

@@ -34,6 +34,31 @@ TEST(PendingGuard, ToolRowPassesOnlyForLogicAndArcs)
     EXPECT_EQ(judge("windowfit:arcs:x", "see tool: later").size(), 1u);
 }
 
+TEST(PendingGuard, ProjectKeysNeverUseACheckName)
+{
+    EXPECT_EQ(judge("plan:spec:dc_voltage_error", "not built yet").size(), 1u);
+    EXPECT_EQ(judge("miss:reference", "misses by 3 fV").size(), 1u);
+    EXPECT_EQ(judge("miss:arcs:inv_1", "4% off").size(), 1u);
+    EXPECT_TRUE(judge("plan:measure:slow-end-slews", "not built").empty());
+}
+
+TEST(PendingGuard, LeftOutPartStatesAFigureWithItsUnit)
+{
+    EXPECT_EQ(judge("windowfit:liberty:tt_025C_1v80/present", "left out of the sky130 kit").size(), 1u);
+    EXPECT_EQ(judge("windowfit:liberty:tt_025C_1v80/present", "see issue #12").size(), 1u);
+    EXPECT_EQ(judge("windowfit:liberty:/present", "3%").size(), 1u);
+    EXPECT_TRUE(judge("windowfit:liberty:tt_025C_1v80/present", "median 287%").empty());
+    EXPECT_TRUE(judge("windowfit:liberty:csb0/ss_100C_1v40/present", "worst check point 7.2 ps over 5 ps").empty());
+}
+
+TEST(PendingGuard, ToolRowNamesThisConfigurationAndSaysWhat)
+{
+    EXPECT_EQ(judge("*:arcs:inv_1", "tool: x").size(), 1u);
+    EXPECT_EQ(judge("windowfit:arcs", "tool:").size(), 1u);
+    EXPECT_EQ(judge("windowfit:arcs", "tool:   ").size(), 1u);
+    EXPECT_TRUE(judge("windowfit-ss:arcs", "tool: the logic run did not finish").empty());
+}
+
 TEST(PendingGuard, PartsNotBuiltAndLeftOutParts)
 {
     EXPECT_TRUE(judge("plan:tran", "the transient solver is not built").empty());

@@ -131,8 +131,16 @@ TEST(NumberParse, TrailingUnitLettersIgnored)
     EXPECT_EQ(parse_number("10kohm"), Rational(10000));
     EXPECT_EQ(parse_number("5V"), Rational(5));
     EXPECT_EQ(parse_number("3ohm"), Rational(3));
-    EXPECT_EQ(parse_number("2A"), Rational(2));
     EXPECT_EQ(parse_number("1e"), Rational(1));
+}
+
+// ngspice reads a as atto, so 2A is 2e-18, and a bare e as an empty exponent
+TEST(NumberParse, AttoAndBareExponentAsNgspiceReadsThem)
+{
+    EXPECT_EQ(parse_number("2A"), Rational(2, 1000000000000000000));
+    EXPECT_EQ(parse_number("1amp"), Rational(1, 1000000000000000000));
+    EXPECT_EQ(parse_number("1ek"), Rational(1000));
+    EXPECT_EQ(parse_number("1emeg"), Rational(1000000));
 }
 
 TEST(NumberParse, RejectsNonNumbers)
@@ -308,11 +316,41 @@ TEST(ReaderCards, NegativeResistanceIsAccepted)
     EXPECT_EQ(circuit.elements()[0].value, Rational(-1000));
 }
 
-TEST(ReaderCards, EmptyText)
+TEST(ReaderCards, DeckWithoutElementsFails)
 {
-    Circuit circuit = read_deck_text("", "deck.sp");
-    EXPECT_EQ(circuit.title, "");
-    EXPECT_TRUE(circuit.elements().empty());
+    for (const char* deck : {"", "title only\n", "title\n* comment\n.op\n.end\n"}) {
+        Failure failure = text_failure(deck);
+        ASSERT_TRUE(failure.thrown) << deck;
+        EXPECT_TRUE(contains(failure.message, "deck.sp:1: the deck holds no element")) << failure.message;
+    }
+}
+
+TEST(ReaderCards, CarriageReturnsAloneEndLines)
+{
+    Circuit circuit = read_deck_text("title\rv1 a 0 1\rr1 a 0 1k\r", "deck.sp");
+    EXPECT_EQ(circuit.elements().size(), 2u);
+    EXPECT_EQ(element_named(circuit, "r1").where.line, 3);
+}
+
+TEST(ReaderCards, CommentsAfterABlank)
+{
+    Circuit circuit = read_deck_text("title\n"
+                                     "r1 a 0 2k $comment\n"
+                                     "r2 a 0 3k //c\n"
+                                     "r3 a$b 0 4k\n",
+                                     "deck.sp");
+    EXPECT_EQ(element_named(circuit, "r1").value, Rational(2000));
+    EXPECT_EQ(element_named(circuit, "r2").value, Rational(3000));
+    EXPECT_EQ(circuit.node_name(element_named(circuit, "r3").p), "a$b");
+}
+
+TEST(ReaderErrors, NamesThatNgspiceRewrites)
+{
+    for (const char* deck : {"title\nv1 a(1) 0 1\n", "title\nv1 a 0 1\nr1 v2#branch 0 1\n", "title\nv1(a) a 0 1\n"}) {
+        Failure failure = text_failure(deck);
+        ASSERT_TRUE(failure.thrown) << deck;
+        EXPECT_TRUE(contains(failure.message, "ngspice rewrites")) << failure.message;
+    }
 }
 
 // decks on disk
@@ -580,6 +618,11 @@ TEST(ReaderWriteDeck, RefusesNamesTheReaderCannotRead)
     int b = spaced.node("node b");
     spaced.add(Element{ElementKind::resistor, "r1", b, 0, 0, 0, Rational(1), {}});
     EXPECT_THROW(write_deck(spaced, ""), std::invalid_argument);
+
+    Circuit bracketed;
+    int c = bracketed.node("a(1)");
+    bracketed.add(Element{ElementKind::resistor, "r1", c, 0, 0, 0, Rational(1), {}});
+    EXPECT_THROW(write_deck(bracketed, ""), std::invalid_argument);
 }
 
 }

@@ -125,6 +125,22 @@ TEST(Topology, CancellingNegativeResistorIsSingularOnlyAtTheSolve)
     }
 }
 
+TEST(Topology, VccsOnItsOwnPairIsAConductance)
+{
+    Circuit circuit;
+    add_vccs(circuit, "g1", "a", "0", "a", "0", Rational(1, 1000));
+    add(circuit, ElementKind::current_source, "i1", "0", "a", Rational(1, 1000));
+    EXPECT_TRUE(mna::check_topology(circuit).empty());
+    EXPECT_EQ(mna::solve_dc_exact(circuit).values[0], 1);
+
+    Circuit driven;
+    add_vccs(driven, "g1", "a", "0", "b", "0", Rational(1, 1000));
+    add(driven, ElementKind::voltage_source, "v1", "b", "0", 1);
+    add(driven, ElementKind::current_source, "i1", "0", "a", Rational(1, 1000));
+    ASSERT_EQ(mna::check_topology(driven).size(), 1u);
+    EXPECT_EQ(mna::check_topology(driven)[0].nodes, (std::vector<std::string>{"a"}));
+}
+
 TEST(Topology, EveryFindingIsReported)
 {
     Circuit circuit;
