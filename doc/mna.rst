@@ -97,7 +97,8 @@ SPICE subset
 The reader takes R, C, V, I and G cards, ``.op`` and ``.end``, comments,
 continuation lines and SPICE scale suffixes (atto to tera, ``meg`` and
 ``mil``), with values kept as exact fractions. Numbers, suffixes and
-comments are read as ngspice-45 reads them. Any other card, a wrong field
+comments follow ngspice-45, except that digits or punctuation after a
+number (``1k2``, ``2k$c``), which ngspice drops, are an error. Any other card, a wrong field
 count, a bad number, a zero resistance, a duplicate name, a name with
 ``(``, ``)`` or ``#`` (which ngspice rewrites in its results) or a deck
 without elements is an error that names the file and line.
