@@ -12,6 +12,12 @@ plan and the specification, which were found by reasoning and were not
 simulated when they were filed. The third holds the findings of the review
 that attacked the plan as amended by those cases.
 
+The figures of rows R1 to R14 are quoted from that document and were not
+measured again for this table. The figures of rows D1 to D10 were read from
+the kit's Liberty files or measured by short OpenSTA and ngspice probes
+during that review, which are not committed, except where a row names a
+committed script.
+
 Review of the plan
 ------------------
 
