@@ -3,7 +3,6 @@
 #include "mna/circuit.h"
 
 #include <algorithm>
-#include <cctype>
 #include <fstream>
 #include <regex>
 
@@ -27,7 +26,7 @@ std::vector<std::string> split_key(const std::string& key)
 // a measured figure: a number followed by a percent sign or a unit
 bool states_a_figure(const std::string& text)
 {
-    static const std::regex figure(R"((^|[^\w.])[-+]?[0-9]+(\.[0-9]+)?\s?(%|[fpnum]?[sVAF]|ps|ns|fs)(\W|$))");
+    static const std::regex figure(R"((^|[^\w.])[-+]?[0-9]+(\.[0-9]+)?\s?(%|[fpnum]?[sVAF])(\W|$))");
     return std::regex_search(text, figure);
 }
 
