@@ -111,11 +111,11 @@ OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
     while (std::getline(in, line)) {
         ++line_number;
         if (part == Part::header) {
-            if (line.rfind("Plotname:", 0) == 0 && line.find("Operating Point") == std::string::npos)
-                fail("the plot is not an operating point: " + line);
-            else if (line.rfind("Plotname:", 0) == 0)
+            if (line.rfind("Plotname:", 0) == 0) {
+                if (line.find("Operating Point") == std::string::npos)
+                    fail("the plot is not an operating point: " + line);
                 operating_point = true;
-            else if (line.rfind("Flags:", 0) == 0 && line.find("real") == std::string::npos)
+            } else if (line.rfind("Flags:", 0) == 0 && line.find("real") == std::string::npos)
                 fail("the values are not real: " + line);
             else if (line.rfind("No. Variables:", 0) == 0)
                 variables = std::stoi(line.substr(14));

@@ -1,5 +1,7 @@
 #include "spice/deck.h"
 
+#include "spice/reader.h"
+
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -24,11 +26,10 @@ char letter_of(mna::ElementKind kind)
 // refuse names the reader would split or cut at a comment, or that ngspice rewrites
 bool writable(const std::string& word)
 {
-    if (word.empty() || word == "$")
+    if (word.empty() || word == "$" || rewritten_by_ngspice(word))
         return false;
     for (char letter : word) {
-        if (std::isspace(static_cast<unsigned char>(letter)) || letter == ';' || letter == '(' || letter == ')' ||
-            letter == '#')
+        if (std::isspace(static_cast<unsigned char>(letter)) || letter == ';')
             return false;
     }
     return true;

@@ -123,13 +123,6 @@ std::vector<Card> collect_cards(const std::vector<std::string>& lines, const std
     return cards;
 }
 
-// ngspice prints v(a(1) for a node a(1) and i(v2) for a node v2#branch, so
-// such names could not be matched with its results
-bool rewritten_by_ngspice(const std::string& name)
-{
-    return name.find_first_of("()#") != std::string::npos;
-}
-
 const Shape* shape_of(char letter)
 {
     static const Shape resistor{mna::ElementKind::resistor, "resistor", 2, false, "rname n+ n- value"};
@@ -205,6 +198,11 @@ mna::Element read_element(const Card& card, const std::string& file_label, mna::
     return element;
 }
 
+}
+
+bool rewritten_by_ngspice(const std::string& name)
+{
+    return name.find_first_of("()#") != std::string::npos;
 }
 
 mna::Circuit read_deck(const std::string& path)

@@ -11,4 +11,8 @@ namespace windowfit::spice {
 mna::Circuit read_deck(const std::string& path);
 mna::Circuit read_deck_text(const std::string& text, const std::string& file_label);
 
+// ngspice prints v(a(1) for a node a(1) and i(v2) for a node v2#branch, so
+// such names could not be matched with its results
+bool rewritten_by_ngspice(const std::string& name);
+
 }
