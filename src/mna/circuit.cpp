@@ -46,6 +46,10 @@ void Circuit::add(Element element)
     check(element.q);
     check(element.c);
     check(element.d);
+    if (element.waveform >= static_cast<int>(waveforms.size()))
+        throw InputError(element.where, "element " + element.name + " names an unknown waveform");
+    if (element.kind == ElementKind::diode && (element.model < 0 || element.model >= static_cast<int>(diode_models.size())))
+        throw InputError(element.where, "diode " + element.name + " names an unknown model");
 
     if (element.kind == ElementKind::voltage_source) {
         branch_of_element_.push_back(static_cast<int>(element_of_branch_.size()));
@@ -59,6 +63,14 @@ void Circuit::add(Element element)
 const std::vector<Element>& Circuit::elements() const
 {
     return elements_;
+}
+
+bool Circuit::linear() const
+{
+    for (const auto& element : elements_)
+        if (element.kind == ElementKind::diode)
+            return false;
+    return true;
 }
 
 int Circuit::branch_count() const

@@ -11,15 +11,33 @@ namespace windowfit::mna {
 
 using Rational = boost::multiprecision::cpp_rational;
 
-enum class ElementKind { resistor, capacitor, voltage_source, current_source, vccs };
+enum class ElementKind { resistor, capacitor, voltage_source, current_source, vccs, diode };
 
 struct SourceLocation {
     std::string file;
     int line = 0;
 };
 
+// time function of an independent source, parameters as written on the card
+// in SI units: pulse v1 v2 [td [tr [tf [pw [per]]]]], pwl t1 v1 t2 v2 ...
+struct Waveform {
+    enum class Shape { pulse, pwl };
+    Shape shape;
+    std::vector<double> parameters;
+};
+
+// junction diode with no series resistance and no junction capacitance
+struct DiodeModel {
+    std::string name;
+    double saturation_current = 1e-14;
+    double emission = 1;
+    SourceLocation where;
+};
+
 // value units: resistor ohm, capacitor farad, voltage source volt,
-// current source ampere, vccs siemens
+// current source ampere, vccs siemens; a source's value is its dc value and
+// waveform indexes Circuit::waveforms; a diode's model indexes
+// Circuit::diode_models, with p the anode and q the cathode
 struct Element {
     ElementKind kind;
     std::string name;
@@ -29,6 +47,8 @@ struct Element {
     int d = 0;
     Rational value;
     SourceLocation where;
+    int waveform = -1;
+    int model = -1;
 };
 
 // node 0 is ground; SPICE names "0" and "gnd" both map to it
@@ -50,7 +70,12 @@ public:
     int branch_index(int element_index) const;
     std::string unknown_name(int unknown) const;
 
+    // true when no element needs Newton iteration
+    bool linear() const;
+
     std::string title;
+    std::vector<Waveform> waveforms;
+    std::vector<DiodeModel> diode_models;
 
 private:
     std::vector<std::string> node_names_;

@@ -95,6 +95,7 @@ DcRole dc_role(ElementKind kind)
 {
     switch (kind) {
     case ElementKind::resistor:
+    case ElementKind::diode:
         return DcRole::path;
     case ElementKind::voltage_source:
         return DcRole::source;
@@ -114,7 +115,7 @@ std::string TopologyFinding::message() const
         return "loop of voltage sources " + join(elements) + " through nodes " + join(nodes);
     }
     std::string text = nodes.size() == 1 ? "node " + nodes.front() + " has" : "nodes " + join(nodes) + " have";
-    text += " no path to ground through resistors and voltage sources";
+    text += " no path to ground through resistors, diodes and voltage sources";
     if (elements.empty())
         return text + " and meet nothing";
     return text + " (" + (nodes.size() == 1 ? "it meets only " : "they meet only ") + join(elements) + ")";

@@ -19,6 +19,7 @@ char letter_of(mna::ElementKind kind)
     case mna::ElementKind::voltage_source: return 'v';
     case mna::ElementKind::current_source: return 'i';
     case mna::ElementKind::vccs: return 'g';
+    case mna::ElementKind::diode: return 'd';
     }
     throw std::invalid_argument("unknown element kind");
 }
@@ -43,14 +44,37 @@ std::string node_field(const mna::Circuit& circuit, const mna::Element& element,
     return name;
 }
 
-std::string value_field(const mna::Element& element)
+std::string number_field(double value, const std::string& what)
 {
-    double value = element.value.convert_to<double>();
     if (!std::isfinite(value))
-        throw std::invalid_argument("element " + element.name + ": value does not fit a double");
+        throw std::invalid_argument(what + ": value does not fit a double");
     char text[32];
     std::snprintf(text, sizeof text, "%.17g", value);
     return text;
+}
+
+std::string value_field(const mna::Element& element)
+{
+    return number_field(element.value.convert_to<double>(), "element " + element.name);
+}
+
+// the reader splits .model cards at '=' and ',' as well as at blanks
+std::string model_field(const mna::DiodeModel& model)
+{
+    if (!writable(model.name) || model.name.find_first_of("=,") != std::string::npos)
+        throw std::invalid_argument("model name '" + model.name + "' cannot be written to a deck");
+    return model.name;
+}
+
+std::string waveform_field(const mna::Waveform& waveform, const mna::Element& element)
+{
+    std::string field = waveform.shape == mna::Waveform::Shape::pulse ? "pulse(" : "pwl(";
+    for (size_t i = 0; i < waveform.parameters.size(); ++i) {
+        if (i > 0)
+            field += " ";
+        field += number_field(waveform.parameters[i], "element " + element.name + " waveform");
+    }
+    return field + ")";
 }
 
 }
@@ -70,13 +94,31 @@ std::string write_deck(const mna::Circuit& circuit, const std::string& analysis_
                                         std::string(1, letter) + "' to be written to a deck");
         }
 
+        bool source = element.kind == mna::ElementKind::voltage_source ||
+                      element.kind == mna::ElementKind::current_source;
+        if (element.waveform >= 0 && !source)
+            throw std::invalid_argument("element " + element.name + " has a waveform but is no source");
+
         std::string card = element.name + " " + node_field(circuit, element, element.p) + " " +
                            node_field(circuit, element, element.q);
         if (element.kind == mna::ElementKind::vccs)
             card += " " + node_field(circuit, element, element.c) + " " + node_field(circuit, element, element.d);
-        if (element.kind == mna::ElementKind::voltage_source || element.kind == mna::ElementKind::current_source)
-            card += " dc";
-        deck += card + " " + value_field(element) + "\n";
+
+        if (element.kind == mna::ElementKind::diode)
+            card += " " + model_field(circuit.diode_models.at(static_cast<size_t>(element.model)));
+        else if (source)
+            card += " dc " + value_field(element);
+        else
+            card += " " + value_field(element);
+        if (element.waveform >= 0)
+            card += " " + waveform_field(circuit.waveforms.at(static_cast<size_t>(element.waveform)), element);
+        deck += card + "\n";
+    }
+
+    // diode models
+    for (const mna::DiodeModel& model : circuit.diode_models) {
+        deck += ".model " + model_field(model) + " d (is=" + number_field(model.saturation_current, "model " + model.name) +
+                " n=" + number_field(model.emission, "model " + model.name) + ")\n";
     }
 
     deck += analysis_lines;

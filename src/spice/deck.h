@@ -6,8 +6,9 @@
 
 namespace windowfit::spice {
 
-// ngspice deck of the circuit: title, one card per element with values as
-// %.17g doubles, analysis_lines verbatim, then .end; read_deck_text reads it back
+// ngspice deck of the circuit: title, one card per element with values and
+// source waveforms as %.17g doubles, one .model line per diode model,
+// analysis_lines verbatim, then .end; read_spice_text reads it back
 std::string write_deck(const mna::Circuit& circuit, const std::string& analysis_lines);
 
 }

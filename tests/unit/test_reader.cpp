@@ -496,10 +496,10 @@ TEST(ReaderErrors, UnknownElement)
 
 TEST(ReaderErrors, UnsupportedControlCard)
 {
-    Failure failure = text_failure("title\nr1 a 0 1k\n.tran 1n 10n\n.end\n");
+    Failure failure = text_failure("title\nr1 a 0 1k\n.temp 27\n.end\n");
     ASSERT_TRUE(failure.thrown);
     EXPECT_EQ(failure.line, 3);
-    EXPECT_TRUE(contains(failure.message, ".tran"));
+    EXPECT_TRUE(contains(failure.message, ".temp"));
 
     Failure ends = text_failure("title\n.ends\n");
     ASSERT_TRUE(ends.thrown);

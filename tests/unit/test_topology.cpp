@@ -86,7 +86,7 @@ TEST(Topology, TwoNodesFloatTogether)
     auto finding = only_finding(circuit);
     EXPECT_EQ(finding.kind, TopologyFinding::Kind::no_ground_path);
     EXPECT_EQ(finding.nodes, (std::vector<std::string>{"1", "2"}));
-    EXPECT_EQ(finding.message(), "nodes 1 and 2 have no path to ground through resistors and voltage sources "
+    EXPECT_EQ(finding.message(), "nodes 1 and 2 have no path to ground through resistors, diodes and voltage sources "
                                  "(they meet only r1 and i1)");
 }
 
