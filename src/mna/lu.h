@@ -9,6 +9,7 @@
 #include <boost/multiprecision/cpp_int.hpp>
 
 #include <cmath>
+#include <memory>
 #include <optional>
 #include <stdexcept>
 #include <string>
@@ -149,6 +150,31 @@ constexpr int dense_limit = 200;
 
 // floating-point LU; throws SingularMatrix naming the unknown whose pivot vanished
 std::vector<double> solve_linear(const MnaSystem<double>& system, LinearSolver solver = LinearSolver::automatic);
+
+// one circuit solved again and again, as at every Newton iteration: the
+// sparse path orders the pattern once and refactors only the values, and
+// orders it again only if the stamps arrive in another pattern; both paths
+// keep their factors while the values stay the same
+class RepeatedSolver {
+public:
+    explicit RepeatedSolver(LinearSolver solver = LinearSolver::automatic);
+    ~RepeatedSolver();
+    RepeatedSolver(RepeatedSolver&&) noexcept;
+    RepeatedSolver& operator=(RepeatedSolver&&) noexcept;
+
+    std::vector<double> solve(const MnaSystem<double>& system);
+
+    // times the pattern was ordered and the values factored, for tests
+    int orderings() const;
+    int factorisations() const;
+
+private:
+    class Dense;
+    class Sparse;
+    LinearSolver solver_;
+    std::unique_ptr<Dense> dense_;
+    std::unique_ptr<Sparse> sparse_;
+};
 
 // exact LU over the rationals
 std::vector<boost::multiprecision::cpp_rational> solve_linear(
