@@ -214,7 +214,11 @@ int command_bench(const std::vector<std::string>& arguments)
         return bench_dc(rest);
     if (which == "mna")
         return bench_mna(rest);
-    std::cerr << "windowfit bench: dc or mna\n";
+    if (which == "tran")
+        return command_bench_tran(rest);
+    if (which == "recursion")
+        return command_bench_recursion(rest);
+    std::cerr << "windowfit bench: dc, mna, tran or recursion\n";
     return 2;
 }
 

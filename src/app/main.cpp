@@ -9,8 +9,12 @@ const char* usage = R"(usage: windowfit COMMAND [ARGUMENTS]
 
   op DECK [--exact]         DC operating point of a linear deck
   lint DECK                 topology check alone
+  tran DECK [--method be|trap] [--fixed-step]
+                            transient analysis; prints each .meas in seconds
   bench dc DIR [--runs D]   windowfit against ngspice .op on every deck of DIR
   bench mna [--sizes N...]  factor-and-solve time of resistor ladders
+  bench tran DIR [--runs D] windowfit against ngspice .meas on every deck of DIR
+  bench recursion           fixed-step RC ladders against the exact recursion
   pending check FILE        rows that may not stand on the pending list
 )";
 
@@ -33,6 +37,8 @@ int main(int argc, char** argv)
             return windowfit::app::command_bench(arguments);
         if (command == "pending")
             return windowfit::app::command_pending(arguments);
+        if (command == "tran")
+            return windowfit::app::command_tran(arguments);
         if (command == "help" || command == "--help" || command == "-h") {
             std::cout << usage;
             return 0;

@@ -8,6 +8,9 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -65,26 +68,43 @@ int run_ngspice(const std::filesystem::path& folder)
     return WEXITSTATUS(status);
 }
 
-}
-
-OperatingPoint run_operating_point(const mna::Circuit& circuit, const std::filesystem::path& run_folder)
+void require_clean(const mna::Circuit& circuit)
 {
     auto findings = mna::check_topology(circuit);
     if (!findings.empty())
         throw mna::TopologyError(std::move(findings));
+}
 
+// deck.sp in a fresh folder, run to the end; a failed start or exit is an error
+void run_in_folder(const std::string& deck_text, const std::filesystem::path& run_folder)
+{
     std::filesystem::remove_all(run_folder);
     std::filesystem::create_directories(run_folder);
     write_file(run_folder / ".spiceinit", "set num_threads=1\n");
-    write_file(run_folder / "deck.sp", spice::write_deck(circuit, ".control\nset filetype=ascii\nop\nwrite op.raw\nquit\n.endc\n"));
+    write_file(run_folder / "deck.sp", deck_text);
 
     int status = run_ngspice(run_folder);
-    std::filesystem::path log = run_folder / "ngspice.log";
     if (status == 127)
         throw std::runtime_error("ngspice is not on PATH");
     if (status != 0)
         throw std::runtime_error("ngspice exited with status " + std::to_string(status) + " in " +
-                                 run_folder.string() + ":\n" + tail(log, 12));
+                                 run_folder.string() + ":\n" + tail(run_folder / "ngspice.log", 12));
+}
+
+std::string lowercase(std::string text)
+{
+    for (char& letter : text)
+        letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+    return text;
+}
+
+}
+
+OperatingPoint run_operating_point(const mna::Circuit& circuit, const std::filesystem::path& run_folder)
+{
+    require_clean(circuit);
+    run_in_folder(spice::write_deck(circuit, ".control\nset filetype=ascii\nop\nwrite op.raw\nquit\n.endc\n"), run_folder);
+    std::filesystem::path log = run_folder / "ngspice.log";
     if (!std::filesystem::exists(run_folder / "op.raw"))
         throw std::runtime_error("ngspice wrote no operating point in " + run_folder.string() + ":\n" + tail(log, 12));
     return read_ascii_raw(run_folder / "op.raw");
@@ -162,6 +182,87 @@ OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
     if (!operating_point || variables < 0 || static_cast<int>(names.size()) != variables || value_index != names.size())
         throw std::runtime_error(raw_file.string() + ": incomplete raw file");
     return point;
+}
+
+}
+
+namespace windowfit::reference {
+
+std::string insert_before_end(const std::string& deck_text, const std::string& lines)
+{
+    size_t start = 0;
+    while (start < deck_text.size()) {
+        size_t end = deck_text.find('\n', start);
+        if (end == std::string::npos)
+            end = deck_text.size();
+        std::string line = deck_text.substr(start, end - start);
+        size_t first = line.find_first_not_of(" \t");
+        size_t last = line.find_last_not_of(" \t\r");
+        if (start > 0 && first != std::string::npos && lowercase(line.substr(first, last - first + 1)) == ".end")
+            return deck_text.substr(0, start) + lines + deck_text.substr(start);
+        start = end + 1;
+    }
+    std::string text = deck_text;
+    if (!text.empty() && text.back() != '\n')
+        text += "\n";
+    return text + lines;
+}
+
+std::map<std::string, double> run_measurements(const spice::Deck& deck, const std::string& deck_text,
+                                               const std::filesystem::path& run_folder)
+{
+    require_clean(deck.circuit);
+    std::vector<std::string> names;
+    for (const auto& measurement : deck.measurements)
+        names.push_back(measurement.name);
+    if (names.empty())
+        throw std::runtime_error(deck.file + ": the deck has no .meas card to compare");
+    run_in_folder(deck_text, run_folder);
+    return read_measurements(run_folder / "ngspice.log", names);
+}
+
+std::map<std::string, double> read_measurements(const std::filesystem::path& log, const std::vector<std::string>& names)
+{
+    std::ifstream in(log);
+    if (!in)
+        throw std::runtime_error("cannot read " + log.string());
+
+    std::map<std::string, double> values;
+    int line_number = 0;
+    auto fail = [&](const std::string& message) {
+        throw std::runtime_error(log.string() + ":" + std::to_string(line_number) + ": " + message);
+    };
+    for (std::string line; std::getline(in, line);) {
+        ++line_number;
+        std::string text = lowercase(line);
+        std::istringstream fields(text);
+        std::string first, second, third;
+        fields >> first >> second >> third;
+        if (text.find("failed!") != std::string::npos && (first == ".meas" || first == ".measure"))
+            fail("ngspice could not measure " + third);
+
+        // a name of 20 characters or more runs into its '='
+        size_t equals = text.find('=');
+        if (equals == std::string::npos)
+            continue;
+        std::istringstream before(text.substr(0, equals));
+        std::istringstream after(text.substr(equals + 1));
+        std::string name, extra, number;
+        before >> name;
+        if (before >> extra || std::find(names.begin(), names.end(), name) == names.end())
+            continue;
+        after >> number;
+        char* end = nullptr;
+        double value = std::strtod(number.c_str(), &end);
+        if (number.empty() || *end != '\0' || !std::isfinite(value))
+            fail("unreadable value of " + name + ": " + number);
+        if (!values.emplace(name, value).second)
+            fail(name + " printed twice");
+    }
+    for (const auto& name : names)
+        if (values.find(name) == values.end())
+            throw std::runtime_error(log.string() + ": ngspice printed no value for " + name);
+    return values;
 }
 
 }

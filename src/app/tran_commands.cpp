@@ -1,0 +1,311 @@
+#include "app/commands.h"
+
+#include "measure/recursion.h"
+#include "measure/tran_compare.h"
+#include "reference/batch.h"
+#include "spice/reader.h"
+#include "tran/engine.h"
+#include "tran/measure.h"
+
+#include <boost/program_options.hpp>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+namespace po = boost::program_options;
+namespace fs = std::filesystem;
+
+namespace windowfit::app {
+
+namespace {
+
+po::variables_map parse(const std::vector<std::string>& arguments, const po::options_description& options,
+                        const po::positional_options_description& positional)
+{
+    po::variables_map values;
+    po::store(po::command_line_parser(arguments).options(options).positional(positional).run(), values);
+    po::notify(values);
+    return values;
+}
+
+std::string figure(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4g", value);
+    return text;
+}
+
+std::string seconds(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6e", value);
+    return text;
+}
+
+mna::Integration method_named(const std::string& name)
+{
+    if (name == "be")
+        return mna::Integration::backward_euler;
+    if (name == "trap")
+        return mna::Integration::trapezoidal;
+    throw std::invalid_argument("--method is be or trap, not " + name);
+}
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    if (!in)
+        throw mna::InputError({path.string(), 0}, "cannot open deck");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+double elapsed_ms(std::chrono::steady_clock::time_point since)
+{
+    return std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - since).count();
+}
+
+// options that make ngspice integrate as windowfit does; gear of order 1 is backward Euler
+std::string ngspice_options(const tran::Settings& settings)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, ".options reltol=%.6g abstol=%.6g vntol=%.6g klu%s\n", settings.reltol,
+                  settings.abstol, settings.vntol,
+                  settings.method == mna::Integration::backward_euler ? " method=gear maxord=1" : "");
+    return text;
+}
+
+struct Compared {
+    std::vector<measure::CrossingError> errors;
+    double windowfit_ms = 0;
+    double ngspice_ms = 0;
+};
+
+Compared compare_deck(const fs::path& path, mna::Integration method, const fs::path& run_folder)
+{
+    Compared compared;
+    auto started = std::chrono::steady_clock::now();
+    spice::Deck deck = spice::read_spice(path.string());
+    tran::Settings settings = tran::settings_for(deck);
+    settings.method = method;
+    auto measured = tran::measure(deck, tran::run_transient(deck, settings));
+    compared.windowfit_ms = elapsed_ms(started);
+
+    std::string text = reference::insert_before_end(read_text(path), ngspice_options(settings));
+    started = std::chrono::steady_clock::now();
+    auto reference = reference::run_measurements(deck, text, run_folder);
+    compared.ngspice_ms = elapsed_ms(started);
+
+    compared.errors = measure::compare_crossings(measured, reference, path.string());
+    return compared;
+}
+
+// a square RC mesh driven at one corner, for the speed comparison only
+std::string mesh_deck(int columns, int rows)
+{
+    std::ostringstream deck;
+    deck << "rc mesh of " << columns * rows << " nodes\n";
+    deck << "vin in 0 pulse(0 1.8 10p 20p 20p 2n 5n)\n";
+    deck << "rin in m_0_0 100\n";
+    for (int row = 0; row < rows; ++row)
+        for (int column = 0; column < columns; ++column) {
+            std::string node = "m_" + std::to_string(row) + "_" + std::to_string(column);
+            deck << "c_" << row << "_" << column << " " << node << " 0 2f\n";
+            if (column + 1 < columns)
+                deck << "rh_" << row << "_" << column << " " << node << " m_" << row << "_" << column + 1 << " 50\n";
+            if (row + 1 < rows)
+                deck << "rv_" << row << "_" << column << " " << node << " m_" << row + 1 << "_" << column << " 50\n";
+        }
+    std::string far = "m_" + std::to_string(rows - 1) + "_" + std::to_string(columns - 1);
+    deck << ".tran 1p 2n\n";
+    deck << ".meas tran far_corner WHEN v(" << far << ")=0.9 RISE=1\n";
+    deck << ".end\n";
+    return deck.str();
+}
+
+void print_speed(const std::string& name, const Compared& compared)
+{
+    std::cout << "speed_" << name << "_windowfit_ms = " << figure(compared.windowfit_ms) << "\n";
+    std::cout << "speed_" << name << "_ngspice_ms = " << figure(compared.ngspice_ms) << "\n";
+    std::cout << "speed_" << name << "_ratio = " << figure(compared.windowfit_ms / compared.ngspice_ms) << "\n";
+}
+
+int bench_tran(const std::vector<std::string>& arguments)
+{
+    po::options_description options("bench tran");
+    options.add_options()("dir", po::value<std::string>()->required(), "folder of decks")(
+        "runs", po::value<std::string>()->default_value("build/runs"), "run folders")(
+        "speed-ladder", po::value<std::string>()->default_value("ladder20_5ps.sp"), "deck of DIR timed against ngspice")(
+        "mesh-nodes", po::value<int>()->default_value(2000), "nodes of the timed RC mesh (a multiple of 40)");
+    po::positional_options_description positional;
+    positional.add("dir", 1);
+    auto values = parse(arguments, options, positional);
+
+    fs::path folder = values["dir"].as<std::string>();
+    fs::path runs = fs::path(values["runs"].as<std::string>()) / "tran";
+    if (!fs::is_directory(folder))
+        throw mna::InputError({folder.string(), 0}, "no such folder of decks");
+    std::vector<fs::path> decks;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.path().extension() == ".sp")
+            decks.push_back(entry.path());
+    std::sort(decks.begin(), decks.end());
+    if (decks.empty())
+        throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
+
+    std::vector<measure::CrossingError> everything;
+    std::map<std::string, Compared> timed;
+    for (const auto& deck : decks) {
+        std::string stem = deck.stem().string();
+        for (auto method : {mna::Integration::trapezoidal, mna::Integration::backward_euler}) {
+            std::string method_name = method == mna::Integration::trapezoidal ? "trap" : "be";
+            Compared compared = compare_deck(deck, method, runs / (stem + "_" + method_name));
+            const auto& worst = measure::worst_crossing(compared.errors);
+            std::cout << "# " << stem << " " << method_name << ": worst " << worst.name << " windowfit "
+                      << seconds(worst.windowfit) << " s, ngspice " << seconds(worst.ngspice) << " s\n";
+            std::cout << stem << "_" << method_name << "_worst_share = " << figure(worst.gate_share) << "\n";
+            everything.insert(everything.end(), compared.errors.begin(), compared.errors.end());
+            if (method == mna::Integration::trapezoidal)
+                timed[deck.filename().string()] = compared;
+        }
+    }
+
+    const auto& worst = measure::worst_crossing(everything);
+    double worst_target = 0;
+    for (const auto& row : everything)
+        worst_target = std::max(worst_target, row.target_share);
+    std::cout << "# worst of all: " << worst.name << "\n";
+    std::cout << "crossings = " << everything.size() << "\n";
+    std::cout << "worst_share = " << figure(worst.gate_share) << "\n";
+    std::cout << "worst_target_share = " << figure(worst_target) << "\n";
+
+    // speed, which gates nothing
+    std::string ladder = values["speed-ladder"].as<std::string>();
+    auto found = timed.find(ladder);
+    if (found == timed.end())
+        throw mna::InputError({(folder / ladder).string(), 0}, "no such deck to time (--speed-ladder)");
+    print_speed("ladder", found->second);
+
+    int nodes = values["mesh-nodes"].as<int>();
+    if (nodes < 40 || nodes % 40 != 0)
+        throw std::invalid_argument("--mesh-nodes is a positive multiple of 40");
+    fs::path mesh_folder = runs / "mesh";
+    fs::create_directories(mesh_folder);
+    fs::path mesh = mesh_folder / "mesh.sp";
+    std::ofstream(mesh) << mesh_deck(40, nodes / 40);
+    Compared mesh_run = compare_deck(mesh, mna::Integration::trapezoidal, mesh_folder / "ngspice");
+    std::cout << "# mesh of " << nodes << " nodes: far corner windowfit " << seconds(mesh_run.errors.front().windowfit)
+              << " s, ngspice " << seconds(mesh_run.errors.front().ngspice) << " s\n";
+    print_speed("mesh", mesh_run);
+    return 0;
+}
+
+int bench_recursion(const std::vector<std::string>& arguments)
+{
+    po::options_description options("bench recursion");
+    options.add_options()("step", po::value<double>()->default_value(1e-12), "fixed step in seconds")(
+        "steps", po::value<int>()->default_value(400), "steps of each run");
+    auto values = parse(arguments, options, {});
+    double step = values["step"].as<double>();
+    int steps = values["steps"].as<int>();
+    if (!(step > 0) || !std::isfinite(step))
+        throw std::invalid_argument("--step is a positive time in seconds");
+    if (steps < 1)
+        throw std::invalid_argument("--steps is a positive count");
+
+    double worst = 0;
+    for (int sections : {1, 5}) {
+        measure::Ladder ladder;
+        ladder.sections = sections;
+
+        spice::Deck deck;
+        deck.file = "ladder" + std::to_string(sections);
+        mna::Circuit& circuit = deck.circuit;
+        circuit.title = deck.file;
+        circuit.waveforms.push_back({mna::Waveform::Shape::pwl, {0.0, 0.0, ladder.ramp, ladder.swing}});
+        mna::Element source{mna::ElementKind::voltage_source, "vin", circuit.node("in"), 0, 0, 0, 0, {}};
+        source.waveform = 0;
+        circuit.add(source);
+        std::string previous = "in";
+        for (int section = 1; section <= sections; ++section) {
+            std::string node = "n" + std::to_string(section);
+            circuit.add({mna::ElementKind::resistor, "r" + std::to_string(section), circuit.node(previous),
+                         circuit.node(node), 0, 0, mna::Rational(ladder.resistance), {}});
+            circuit.add({mna::ElementKind::capacitor, "c" + std::to_string(section), circuit.node(node), 0, 0, 0,
+                         mna::Rational(ladder.capacitance), {}});
+            previous = node;
+        }
+        deck.tran = spice::TranCard{step, step * steps, 0, std::nullopt, 0};
+
+        for (auto method : {mna::Integration::backward_euler, mna::Integration::trapezoidal}) {
+            tran::Settings settings;
+            settings.method = method;
+            settings.fixed_step = true;
+            tran::Result result = tran::run_transient(deck, settings);
+            auto expected = measure::ladder_recursion(ladder, method, step, steps);
+            if (result.times.size() != expected.size())
+                throw std::runtime_error(deck.file + ": " + std::to_string(result.times.size()) +
+                                         " points against a recursion of " + std::to_string(expected.size()));
+
+            double difference = 0;
+            for (size_t point = 0; point < expected.size(); ++point)
+                for (int section = 1; section <= sections; ++section) {
+                    double value = result.values[point][static_cast<size_t>(circuit.find_node("n" + std::to_string(section)) - 1)];
+                    double gap = std::abs(value - expected[point][static_cast<size_t>(section - 1)]);
+                    difference = std::max(difference, std::isnan(gap) ? INFINITY : gap);
+                }
+            std::string name = deck.file + (method == mna::Integration::trapezoidal ? "_trap" : "_be");
+            std::cout << name << "_worst_fv = " << figure(difference * 1e15) << "\n";
+            worst = std::max(worst, difference);
+        }
+    }
+    std::cout << "worst_fv = " << figure(worst * 1e15) << "\n";
+    return 0;
+}
+
+}
+
+int command_tran(const std::vector<std::string>& arguments)
+{
+    po::options_description options("tran");
+    options.add_options()("deck", po::value<std::string>()->required(), "SPICE deck")(
+        "method", po::value<std::string>()->default_value("trap"), "be or trap")(
+        "fixed-step", "step at the .tran step with no step control");
+    po::positional_options_description positional;
+    positional.add("deck", 1);
+    auto values = parse(arguments, options, positional);
+
+    spice::Deck deck = spice::read_spice(values["deck"].as<std::string>());
+    tran::Settings settings = tran::settings_for(deck);
+    settings.method = method_named(values["method"].as<std::string>());
+    settings.fixed_step = values.count("fixed-step") > 0;
+
+    tran::Result result = tran::run_transient(deck, settings);
+    for (const auto& measured : tran::measure(deck, result))
+        std::cout << measured.name << " = " << seconds(measured.value) << "\n";
+    std::cout << std::flush;
+    const auto& statistics = result.statistics;
+    std::cerr << "# " << statistics.accepted << " points, " << statistics.iterations << " Newton iterations, "
+              << statistics.newton_rejections << " steps rejected by Newton and " << statistics.error_rejections
+              << " by the error estimate\n";
+    return 0;
+}
+
+int command_bench_tran(const std::vector<std::string>& arguments)
+{
+    return bench_tran(arguments);
+}
+
+int command_bench_recursion(const std::vector<std::string>& arguments)
+{
+    return bench_recursion(arguments);
+}
+
+}

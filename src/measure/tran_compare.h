@@ -1,0 +1,43 @@
+#pragma once
+
+#include "tran/measure.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace windowfit::measure {
+
+// a crossing error is allowed a share of the reference value or a floor,
+// whichever is larger
+struct CrossingBound {
+    double share;
+    double floor;
+};
+
+// the specification's bound on delays and slews against ngspice
+constexpr CrossingBound crossing_gate{0.05, 2e-12};
+// the solver's design target, which leaves the rest to table interpolation
+constexpr CrossingBound crossing_target{0.0375, 1.5e-12};
+
+// error as a share of the bound: 1 is exactly at the bound
+double bound_share(double value, double reference, const CrossingBound& bound);
+
+struct CrossingError {
+    std::string name;
+    double windowfit;
+    double ngspice;
+    double gate_share;
+    double target_share;
+};
+
+// every measurement of windowfit against ngspice's value of the same name;
+// a name that ngspice did not print is an error naming the label
+std::vector<CrossingError> compare_crossings(const std::vector<tran::MeasuredValue>& windowfit,
+                                             const std::map<std::string, double>& ngspice, const std::string& label);
+
+// the row with the largest gate share, the first of equal ones; an empty
+// list is an error
+const CrossingError& worst_crossing(const std::vector<CrossingError>& errors);
+
+}

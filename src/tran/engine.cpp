@@ -1,0 +1,614 @@
+#include "tran/engine.h"
+
+#include "mna/solve.h"
+#include "mna/topology.h"
+#include "tran/diode.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+namespace windowfit::tran {
+
+namespace {
+
+// conductance that holds an .ic node during the operating point, as in ngspice
+constexpr double hold_conductance = 1e10;
+
+std::string seconds(double time)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g s", time);
+    return text;
+}
+
+int order_of(mna::Integration method)
+{
+    return method == mna::Integration::backward_euler ? 1 : 2;
+}
+
+// divided difference of the last count + 1 points
+double divided_difference(const std::vector<double>& times, const std::vector<double>& values, size_t count)
+{
+    size_t first = times.size() - count - 1;
+    std::vector<double> table(values.begin() + static_cast<std::ptrdiff_t>(first), values.end());
+    for (size_t level = 1; level <= count; ++level)
+        for (size_t index = count; index >= level; --index)
+            table[index] = (table[index] - table[index - 1]) /
+                           (times[first + index] - times[first + index - level]);
+    return table[count];
+}
+
+struct ErrorEstimate {
+    double ratio = 0;
+    int capacitor = -1;
+    int difference_order = 0;
+};
+
+struct History {
+    std::vector<double> times;
+    std::vector<std::vector<double>> charges;
+    std::vector<std::vector<double>> currents;
+
+    void restart(double time, const std::vector<double>& charge, const std::vector<double>& current)
+    {
+        times.assign(1, time);
+        charges.assign(1, charge);
+        currents.assign(1, current);
+    }
+
+    void push(double time, const std::vector<double>& charge, const std::vector<double>& current, size_t keep)
+    {
+        times.push_back(time);
+        charges.push_back(charge);
+        currents.push_back(current);
+        if (times.size() > keep) {
+            times.erase(times.begin());
+            charges.erase(charges.begin());
+            currents.erase(currents.begin());
+        }
+    }
+};
+
+// local truncation error of the step that ends at point judged, from the
+// divided difference of every capacitor charge over all the points given,
+// against the tolerance of that capacitor over the step
+ErrorEstimate judge(const std::vector<double>& times, const std::vector<const std::vector<double>*>& charges,
+                    const std::vector<const std::vector<double>*>& currents, size_t judged, const Settings& settings)
+{
+    ErrorEstimate estimate;
+    size_t count = times.size() - 1;
+    estimate.difference_order = static_cast<int>(count);
+    double step = times[judged] - times[judged - 1];
+
+    std::vector<double> values(count + 1);
+    for (size_t capacitor = 0; capacitor < charges.front()->size(); ++capacitor) {
+        for (size_t index = 0; index <= count; ++index)
+            values[index] = (*charges[index])[capacitor];
+        double difference = std::abs(divided_difference(times, values, count));
+        double error = count == 3 ? step * step * step * difference / 2 : step * step * difference;
+
+        double charge_scale = std::max({std::abs(values[judged]), std::abs(values[judged - 1]), settings.chgtol});
+        double current_scale = std::max(std::abs((*currents[judged])[capacitor]), std::abs((*currents[judged - 1])[capacitor]));
+        double tolerance = settings.trtol * std::max(settings.reltol * charge_scale,
+                                                     step * (settings.reltol * current_scale + settings.abstol));
+        double ratio = error / tolerance;
+        if (ratio > estimate.ratio) {
+            estimate.ratio = ratio;
+            estimate.capacitor = static_cast<int>(capacitor);
+        }
+    }
+    return estimate;
+}
+
+// the attempt judged over the points since the last breakpoint: the third
+// difference for the trapezoidal rule once three points precede it, else
+// the second; the first step of a segment has no estimate of its own
+ErrorEstimate estimate_error(const History& history, const Attempt& attempt, const Settings& settings)
+{
+    size_t available = history.times.size();
+    if (available < 2)
+        return {};
+    size_t count = settings.method == mna::Integration::trapezoidal && available >= 3 ? 3 : 2;
+
+    std::vector<double> times;
+    std::vector<const std::vector<double>*> charges, currents;
+    for (size_t index = available - count; index < available; ++index) {
+        times.push_back(history.times[index]);
+        charges.push_back(&history.charges[index]);
+        currents.push_back(&history.currents[index]);
+    }
+    times.push_back(attempt.time);
+    charges.push_back(&attempt.charges);
+    currents.push_back(&attempt.currents);
+    return judge(times, charges, currents, count, settings);
+}
+
+// the first step of a segment, judged by the second difference through the
+// point after it
+ErrorEstimate estimate_first_step(const History& history, const Attempt& attempt, const Settings& settings)
+{
+    std::vector<double> times{history.times[0], history.times[1], attempt.time};
+    std::vector<const std::vector<double>*> charges{&history.charges[0], &history.charges[1], &attempt.charges};
+    std::vector<const std::vector<double>*> currents{&history.currents[0], &history.currents[1], &attempt.currents};
+    return judge(times, charges, currents, 1, settings);
+}
+
+double rescale(double step, const ErrorEstimate& estimate)
+{
+    if (estimate.ratio <= 0)
+        return 2 * step;
+    return std::min(2.0, std::pow(estimate.ratio, -1.0 / estimate.difference_order)) * step;
+}
+
+std::vector<double> all_breakpoints(const mna::Circuit& circuit, const PulseDefaults& defaults)
+{
+    std::vector<double> times{defaults.stop};
+    for (const auto& element : circuit.elements()) {
+        if (element.waveform < 0)
+            continue;
+        auto corners = breakpoints(circuit.waveforms[static_cast<size_t>(element.waveform)], defaults);
+        times.insert(times.end(), corners.begin(), corners.end());
+    }
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end()), times.end());
+    return times;
+}
+
+}
+
+ConvergenceError::ConvergenceError(double at, std::string name, const std::string& message)
+    : std::runtime_error(message), time(at), node(std::move(name))
+{
+}
+
+std::vector<double> Result::node_voltage(int node) const
+{
+    std::vector<double> voltages(times.size(), 0.0);
+    if (node <= 0)
+        return voltages;
+    for (size_t point = 0; point < times.size(); ++point)
+        voltages[point] = values[point][static_cast<size_t>(node - 1)];
+    return voltages;
+}
+
+Transient::Transient(const mna::Circuit& circuit, const Settings& settings, const PulseDefaults& defaults)
+    : circuit_(circuit), settings_(settings), defaults_(defaults), solver_(settings.solver)
+{
+    const auto& elements = circuit.elements();
+    nonlinear_nodes_.assign(static_cast<size_t>(circuit.node_count()), false);
+    for (size_t index = 0; index < elements.size(); ++index) {
+        values_.push_back(mna::to_scalar<double>(elements[index].value));
+        if (elements[index].kind == mna::ElementKind::capacitor)
+            capacitors_.push_back(static_cast<int>(index));
+        if (elements[index].kind == mna::ElementKind::diode) {
+            nonlinear_nodes_[static_cast<size_t>(elements[index].p)] = true;
+            nonlinear_nodes_[static_cast<size_t>(elements[index].q)] = true;
+        }
+    }
+}
+
+const mna::Element& Transient::capacitor(int index) const
+{
+    return circuit_.elements()[static_cast<size_t>(capacitors_.at(static_cast<size_t>(index)))];
+}
+
+double Transient::node_value(const std::vector<double>& solution, int node) const
+{
+    return node == 0 ? 0.0 : solution[static_cast<size_t>(node - 1)];
+}
+
+mna::MnaSystem<double> Transient::assemble(const std::vector<double>& guess, double time, double step,
+                                           mna::Integration method, bool operating_point,
+                                           const std::vector<spice::InitialCondition>& held) const
+{
+    mna::MnaSystem<double> system(circuit_.unknown_count());
+    const int nodes = circuit_.node_count() - 1;
+    const auto& elements = circuit_.elements();
+    int capacitor = 0;
+    for (size_t index = 0; index < elements.size(); ++index) {
+        const mna::Element& element = elements[index];
+        int p = element.p - 1;
+        int q = element.q - 1;
+        double value = values_[index];
+        if (element.waveform >= 0)
+            value = source_value(circuit_.waveforms[static_cast<size_t>(element.waveform)], time, defaults_);
+
+        switch (element.kind) {
+        case mna::ElementKind::resistor:
+            mna::stamp_conductance(system, p, q, 1.0 / value);
+            break;
+        case mna::ElementKind::capacitor: {
+            // an open capacitor still stamps zeros, so the pattern stays that of the transient
+            mna::Companion<double> companion{0.0, 0.0};
+            if (!operating_point) {
+                size_t slot = static_cast<size_t>(capacitor);
+                companion = mna::capacitor_companion(method, value, step, capacitor_voltages_[slot],
+                                                     capacitor_currents_[slot]);
+            }
+            mna::stamp_capacitor(system, p, q, companion);
+            ++capacitor;
+            break;
+        }
+        case mna::ElementKind::voltage_source:
+            mna::stamp_voltage_source(system, p, q, nodes + circuit_.branch_index(static_cast<int>(index)), value);
+            break;
+        case mna::ElementKind::current_source:
+            mna::stamp_current_source(system, p, q, value);
+            break;
+        case mna::ElementKind::vccs:
+            mna::stamp_vccs(system, p, q, element.c - 1, element.d - 1, value);
+            break;
+        case mna::ElementKind::diode: {
+            double voltage = node_value(guess, element.p) - node_value(guess, element.q);
+            DiodeState state = diode_state(circuit_.diode_models[static_cast<size_t>(element.model)], voltage);
+            mna::stamp_conductance(system, p, q, state.conductance);
+            mna::stamp_current_source(system, p, q, state.current - state.conductance * voltage);
+            break;
+        }
+        }
+    }
+
+    for (const auto& condition : held) {
+        mna::stamp_conductance(system, condition.node - 1, -1, hold_conductance);
+        mna::stamp_current_source(system, -1, condition.node - 1, hold_conductance * condition.voltage);
+    }
+    return system;
+}
+
+Transient::Newton Transient::iterate(std::vector<double> guess, double time, double step, mna::Integration method,
+                                     bool operating_point, int limit,
+                                     const std::vector<spice::InitialCondition>& held)
+{
+    const size_t nodes = static_cast<size_t>(circuit_.node_count() - 1);
+    const size_t size = static_cast<size_t>(circuit_.unknown_count());
+    Newton newton;
+
+    for (int iteration = 1; iteration <= limit; ++iteration) {
+        mna::MnaSystem<double> system = assemble(guess, time, step, method, operating_point, held);
+
+        // residual of the equations at the guess, and the size of the terms in each row
+        std::vector<double> residual(size, 0.0);
+        std::vector<double> scale(size, 0.0);
+        for (const auto& entry : system.entries()) {
+            double term = entry.value * guess[static_cast<size_t>(entry.column)];
+            residual[static_cast<size_t>(entry.row)] += term;
+            scale[static_cast<size_t>(entry.row)] = std::max(scale[static_cast<size_t>(entry.row)], std::abs(term));
+        }
+        for (size_t row = 0; row < size; ++row) {
+            residual[row] -= system.rhs()[row];
+            scale[row] = std::max(scale[row], std::abs(system.rhs()[row]));
+        }
+
+        std::vector<double> next;
+        try {
+            next = solver_.solve(system);
+        } catch (const mna::SingularMatrix& error) {
+            std::string unknown = circuit_.unknown_name(error.column);
+            throw ConvergenceError(time, unknown, "singular matrix at " + unknown + " at t = " + seconds(time) + " (" +
+                                                      error.what() + ")");
+        }
+
+        bool converged = true;
+        double worst = 0;
+        size_t worst_unknown = 0;
+        for (size_t unknown = 0; unknown < size; ++unknown) {
+            if (!std::isfinite(next[unknown]))
+                throw ConvergenceError(time, circuit_.unknown_name(static_cast<int>(unknown)),
+                                       circuit_.unknown_name(static_cast<int>(unknown)) + " is not finite at t = " +
+                                           seconds(time));
+            bool node = unknown < nodes;
+            double change = next[unknown] - guess[unknown];
+            double change_tolerance = settings_.reltol * std::max(std::abs(next[unknown]), std::abs(guess[unknown])) +
+                                      (node ? settings_.vntol : settings_.abstol);
+            double residual_tolerance = settings_.reltol * scale[unknown] + (node ? settings_.abstol : settings_.vntol);
+            double miss = std::max(std::abs(change) / change_tolerance, std::abs(residual[unknown]) / residual_tolerance);
+            if (miss > 1)
+                converged = false;
+            if (miss > worst) {
+                worst = miss;
+                worst_unknown = unknown;
+            }
+
+            // the operating point limits only the nodes of nonlinear elements, so
+            // that a linear supply of any voltage is reached in one solve
+            bool limited = node && (!operating_point || nonlinear_nodes_[unknown + 1]);
+            if (limited && std::abs(change) > settings_.voltage_limit)
+                change = std::copysign(settings_.voltage_limit, change);
+            guess[unknown] += change;
+        }
+
+        newton.iterations = iteration;
+        if (converged) {
+            newton.converged = true;
+            newton.solution = std::move(guess);
+            return newton;
+        }
+        newton.failed_node = worst_unknown < nodes ? circuit_.node_name(static_cast<int>(worst_unknown) + 1)
+                                                   : circuit_.unknown_name(static_cast<int>(worst_unknown));
+    }
+    newton.solution = std::move(guess);
+    return newton;
+}
+
+void Transient::start(const std::vector<spice::InitialCondition>& initial_conditions)
+{
+    time_ = 0;
+    std::vector<double> guess(static_cast<size_t>(circuit_.unknown_count()), 0.0);
+    Newton newton = iterate(guess, 0.0, 0.0, settings_.method, true, settings_.operating_point_iterations,
+                            initial_conditions);
+    if (!newton.converged)
+        throw ConvergenceError(0.0, newton.failed_node,
+                               "no operating point at t = 0 after " + std::to_string(newton.iterations) +
+                                   " Newton iterations: node " + newton.failed_node + " did not converge");
+    solution_ = std::move(newton.solution);
+
+    capacitor_voltages_.clear();
+    for (int index : capacitors_) {
+        const auto& element = circuit_.elements()[static_cast<size_t>(index)];
+        capacitor_voltages_.push_back(node_value(solution_, element.p) - node_value(solution_, element.q));
+    }
+    capacitor_currents_.assign(capacitors_.size(), 0.0);
+}
+
+Attempt Transient::attempt(double step)
+{
+    return attempt_at(time_ + step, step);
+}
+
+Attempt Transient::attempt_at(double time, double step)
+{
+    return attempt_at(time, step, settings_.method);
+}
+
+Attempt Transient::attempt_at(double time, double step, mna::Integration method)
+{
+    Attempt attempt;
+    attempt.time = time;
+    attempt.step = step;
+    Newton newton = iterate(solution_, time, step, method, false, settings_.newton_iterations, {});
+    attempt.converged = newton.converged;
+    attempt.iterations = newton.iterations;
+    attempt.failed_node = newton.failed_node;
+    attempt.solution = std::move(newton.solution);
+    if (!attempt.converged)
+        return attempt;
+
+    for (size_t slot = 0; slot < capacitors_.size(); ++slot) {
+        const auto& element = circuit_.elements()[static_cast<size_t>(capacitors_[slot])];
+        double capacitance = values_[static_cast<size_t>(capacitors_[slot])];
+        double voltage = node_value(attempt.solution, element.p) - node_value(attempt.solution, element.q);
+        auto companion = mna::capacitor_companion(method, capacitance, step, capacitor_voltages_[slot],
+                                                  capacitor_currents_[slot]);
+        attempt.charges.push_back(capacitance * voltage);
+        attempt.currents.push_back(mna::capacitor_current(companion, voltage));
+    }
+    return attempt;
+}
+
+void Transient::accept(const Attempt& attempt)
+{
+    time_ = attempt.time;
+    solution_ = attempt.solution;
+    for (size_t slot = 0; slot < capacitors_.size(); ++slot) {
+        const auto& element = circuit_.elements()[static_cast<size_t>(capacitors_[slot])];
+        capacitor_voltages_[slot] = node_value(solution_, element.p) - node_value(solution_, element.q);
+        capacitor_currents_[slot] = attempt.currents[slot];
+    }
+}
+
+Transient::State Transient::state() const
+{
+    return {time_, solution_, capacitor_voltages_, capacitor_currents_};
+}
+
+void Transient::restore(const State& state)
+{
+    time_ = state.time;
+    solution_ = state.solution;
+    capacitor_voltages_ = state.capacitor_voltages;
+    capacitor_currents_ = state.capacitor_currents;
+}
+
+Settings settings_for(const spice::Deck& deck, Settings settings)
+{
+    if (deck.options.reltol)
+        settings.reltol = *deck.options.reltol;
+    if (deck.options.abstol)
+        settings.abstol = *deck.options.abstol;
+    if (deck.options.vntol)
+        settings.vntol = *deck.options.vntol;
+    return settings;
+}
+
+Result run_transient(const spice::Deck& deck, const Settings& settings)
+{
+    if (!deck.tran)
+        throw mna::InputError({deck.file, 0}, "the deck has no .tran card");
+    const spice::TranCard& tran = *deck.tran;
+    const mna::Circuit& circuit = deck.circuit;
+    auto findings = mna::check_topology(circuit);
+    if (!findings.empty())
+        throw mna::TopologyError(std::move(findings));
+
+    PulseDefaults defaults{tran.step, tran.stop};
+    double max_step = tran.max_step ? *tran.max_step : std::min(tran.step, (tran.stop - tran.start) / 50);
+    double minimum_step = std::ldexp(max_step, -settings.minimum_step_halvings);
+
+    Transient transient(circuit, settings, defaults);
+    transient.start(deck.initial_conditions);
+
+    Result result;
+    result.start = tran.start;
+    for (int unknown = 0; unknown < circuit.unknown_count(); ++unknown)
+        result.names.push_back(circuit.unknown_name(unknown));
+    auto record = [&](const Attempt* attempt) {
+        result.times.push_back(transient.time());
+        result.values.push_back(transient.solution());
+        if (attempt) {
+            result.statistics.accepted++;
+            result.statistics.iterations += attempt->iterations;
+            result.statistics.smallest_step = std::min(result.statistics.smallest_step, attempt->step);
+        }
+    };
+    record(nullptr);
+
+    // fixed step: no rejection, and a point that does not converge ends the run
+    if (settings.fixed_step) {
+        long steps = static_cast<long>(std::ceil(tran.stop / tran.step - 1e-9));
+        for (long index = 1; index <= steps; ++index) {
+            double time = std::min(tran.stop, static_cast<double>(index) * tran.step);
+            Attempt attempt = transient.attempt_at(time, time - transient.time());
+            result.statistics.iterations += attempt.converged ? 0 : attempt.iterations;
+            if (!attempt.converged)
+                throw ConvergenceError(time, attempt.failed_node,
+                                       "no convergence in " + std::to_string(settings.newton_iterations) +
+                                           " Newton iterations at t = " + seconds(time) + " (fixed step): node " +
+                                           attempt.failed_node);
+            transient.accept(attempt);
+            record(&attempt);
+        }
+        return result;
+    }
+
+    std::vector<double> stops = all_breakpoints(circuit, defaults);
+    size_t next_stop = 0;
+    const size_t keep = static_cast<size_t>(order_of(settings.method)) + 1;
+
+    // corners closer than the minimum step are one stop, the earlier of them,
+    // so that a near-vertical edge starts at a point; the run still ends at
+    // the stop time
+    std::vector<double> merged;
+    for (double stop : stops) {
+        if (stop <= minimum_step)
+            continue;
+        if (merged.empty() || stop - merged.back() > minimum_step)
+            merged.push_back(stop);
+    }
+    merged.back() = tran.stop;
+    stops = merged;
+
+    std::vector<double> charges(static_cast<size_t>(transient.capacitor_count()));
+    for (size_t slot = 0; slot < charges.size(); ++slot)
+        charges[slot] = mna::to_scalar<double>(transient.capacitor(static_cast<int>(slot)).value) *
+                        transient.capacitor_voltages()[slot];
+    History history;
+    history.restart(0.0, charges, transient.capacitor_currents());
+
+    // a segment runs from one stop to the next; its first step goes by
+    // backward Euler, as in ngspice, because the capacitor currents at a
+    // corner or after .ic do not carry on into the step, and that step is
+    // judged once the point after it exists
+    Transient::State segment_start = transient.state();
+    History segment_history = history;
+    size_t segment_points = result.times.size();
+    Statistics segment_statistics = result.statistics;
+    double first_step = 0;
+    bool first_step_unjudged = false;
+    int first_step_halvings = 0;
+
+    // ngspice's first step, a hundredth of the smaller of the print step and a
+    // hundredth of the run, within the maximum step and a tenth of the first stop
+    double step = std::min({std::min(tran.stop / 100, tran.step) / 100, max_step, 0.1 * stops.front()});
+    step = std::max(step, std::min(minimum_step, stops.front()));
+    int halvings = 0;
+
+    auto capacitor_node = [&](int slot) {
+        const auto& element = transient.capacitor(slot);
+        return circuit.node_name(element.p != 0 ? element.p : element.q);
+    };
+    auto reject = [&](const std::string& node, const std::string& why, double proposal) {
+        double time = transient.time() + step;
+        if (halvings == settings.halvings)
+            throw ConvergenceError(time, node,
+                                   "step halved " + std::to_string(settings.halvings) + " times in a row at t = " +
+                                       seconds(transient.time()) + ": " + why + " at node " + node);
+        ++halvings;
+        step = std::min(step / 2, proposal);
+        if (step < minimum_step || transient.time() + step == transient.time())
+            throw ConvergenceError(time, node,
+                                   "step " + seconds(step) + " below the minimum " + seconds(minimum_step) +
+                                       " at t = " + seconds(transient.time()) + ": " + why + " at node " + node);
+    };
+
+    while (next_stop < stops.size()) {
+        double target = stops[next_stop];
+        double gap = target - transient.time();
+        bool landing = step >= gap;
+        if (landing)
+            step = gap;
+        else if (2 * step > gap)
+            step = gap / 2;
+
+        bool first = history.times.size() == 1;
+        Attempt attempt = transient.attempt_at(landing ? target : transient.time() + step, step,
+                                               first ? mna::Integration::backward_euler : settings.method);
+        if (!attempt.converged) {
+            result.statistics.newton_rejections++;
+            result.statistics.iterations += attempt.iterations;
+            reject(attempt.failed_node,
+                   "no convergence in " + std::to_string(settings.newton_iterations) + " Newton iterations", step / 2);
+            continue;
+        }
+
+        if (first_step_unjudged) {
+            ErrorEstimate check = estimate_first_step(history, attempt, settings);
+            if (check.ratio > 1) {
+                std::string node = capacitor_node(check.capacitor);
+                std::string name = transient.capacitor(check.capacitor).name;
+                transient.restore(segment_start);
+                history = segment_history;
+                result.times.resize(segment_points);
+                result.values.resize(segment_points);
+                result.statistics.accepted = segment_statistics.accepted;
+                result.statistics.error_rejections++;
+                result.statistics.iterations += attempt.iterations;
+                step = first_step;
+                halvings = first_step_halvings;
+                reject(node, "truncation error of " + name + " over the first step after t = " +
+                                 seconds(transient.time()), rescale(first_step, check));
+                first_step_halvings = halvings;
+                first_step_unjudged = false;
+                continue;
+            }
+            first_step_halvings = 0;
+        }
+
+        ErrorEstimate estimate = estimate_error(history, attempt, settings);
+        if (estimate.ratio > 1) {
+            result.statistics.error_rejections++;
+            result.statistics.iterations += attempt.iterations;
+            reject(capacitor_node(estimate.capacitor),
+                   "truncation error of " + transient.capacitor(estimate.capacitor).name, rescale(step, estimate));
+            continue;
+        }
+
+        transient.accept(attempt);
+        record(&attempt);
+        halvings = 0;
+        first_step_unjudged = first;
+        if (first)
+            first_step = step;
+        history.push(attempt.time, attempt.charges, attempt.currents, keep);
+
+        if (landing) {
+            ++next_stop;
+            history.restart(attempt.time, attempt.charges, attempt.currents);
+            segment_start = transient.state();
+            segment_history = history;
+            segment_points = result.times.size();
+            segment_statistics = result.statistics;
+            first_step_unjudged = false;
+            first_step_halvings = 0;
+            if (next_stop < stops.size()) {
+                double next_gap = stops[next_stop] - transient.time();
+                step = std::max(0.1 * std::min(step, next_gap), std::min(minimum_step, next_gap));
+            }
+        } else {
+            step = std::min(rescale(step, estimate), max_step);
+        }
+    }
+    return result;
+}
+
+}

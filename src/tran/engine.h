@@ -1,0 +1,146 @@
+#pragma once
+
+#include "mna/circuit.h"
+#include "mna/lu.h"
+#include "mna/stamps.h"
+#include "spice/reader.h"
+#include "tran/waveform.h"
+
+#include <limits>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace windowfit::tran {
+
+struct Settings {
+    mna::Integration method = mna::Integration::trapezoidal;
+    bool fixed_step = false;
+
+    double reltol = 1e-4;
+    double vntol = 1e-6;
+    double abstol = 1e-12;
+
+    // truncation-error tolerance as ngspice sets it: trtol times the larger of
+    // reltol of the charge (at least chgtol) and the current tolerance
+    double trtol = 7;
+    double chgtol = 1e-14;
+
+    double voltage_limit = 0.3;
+    int newton_iterations = 20;
+    int operating_point_iterations = 100;
+    int halvings = 30;
+    int minimum_step_halvings = 36;
+
+    mna::LinearSolver solver = mna::LinearSolver::automatic;
+};
+
+// a point that did not converge, a step below the minimum or too many
+// rejections in a row, with the simulated time and the node that failed
+class ConvergenceError : public std::runtime_error {
+public:
+    ConvergenceError(double time, std::string node, const std::string& message);
+    double time;
+    std::string node;
+};
+
+struct Statistics {
+    int accepted = 0;
+    int newton_rejections = 0;
+    int error_rejections = 0;
+    long iterations = 0;
+    double smallest_step = std::numeric_limits<double>::infinity();
+};
+
+struct Result {
+    std::vector<std::string> names;
+    std::vector<double> times;
+    // values[point][unknown], unknowns as mna::Circuit::unknown_name
+    std::vector<std::vector<double>> values;
+    Statistics statistics;
+    double start = 0;
+
+    // voltage of a node at every accepted point; ground reads zero
+    std::vector<double> node_voltage(int node) const;
+};
+
+// one trial step from the last accepted point; nothing of the run's state
+// changes until it is accepted
+struct Attempt {
+    double time = 0;
+    double step = 0;
+    bool converged = false;
+    int iterations = 0;
+    std::vector<double> solution;
+    std::vector<double> charges;
+    std::vector<double> currents;
+    std::string failed_node;
+};
+
+class Transient {
+public:
+    Transient(const mna::Circuit& circuit, const Settings& settings, const PulseDefaults& defaults);
+
+    // operating point at time zero with the sources' values there, nodes of
+    // .ic held by 1e10 S as ngspice holds them
+    void start(const std::vector<spice::InitialCondition>& initial_conditions = {});
+
+    Attempt attempt(double step);
+    Attempt attempt_at(double time, double step);
+    Attempt attempt_at(double time, double step, mna::Integration method);
+    void accept(const Attempt& attempt);
+
+    // the accepted state, to return to when a step already taken is undone
+    struct State {
+        double time;
+        std::vector<double> solution;
+        std::vector<double> capacitor_voltages;
+        std::vector<double> capacitor_currents;
+    };
+    State state() const;
+    void restore(const State& state);
+
+    double time() const { return time_; }
+    const std::vector<double>& solution() const { return solution_; }
+    const std::vector<double>& capacitor_voltages() const { return capacitor_voltages_; }
+    const std::vector<double>& capacitor_currents() const { return capacitor_currents_; }
+    int capacitor_count() const { return static_cast<int>(capacitors_.size()); }
+    const mna::Element& capacitor(int index) const;
+
+private:
+    struct Newton {
+        bool converged = false;
+        int iterations = 0;
+        std::vector<double> solution;
+        std::string failed_node;
+    };
+
+    mna::MnaSystem<double> assemble(const std::vector<double>& guess, double time, double step,
+                                    mna::Integration method, bool operating_point,
+                                    const std::vector<spice::InitialCondition>& held) const;
+    Newton iterate(std::vector<double> guess, double time, double step, mna::Integration method,
+                   bool operating_point, int limit, const std::vector<spice::InitialCondition>& held);
+    double node_value(const std::vector<double>& solution, int node) const;
+
+    const mna::Circuit& circuit_;
+    Settings settings_;
+    PulseDefaults defaults_;
+    mna::RepeatedSolver solver_;
+    std::vector<int> capacitors_;
+    std::vector<double> values_;
+    std::vector<bool> nonlinear_nodes_;
+
+    double time_ = 0;
+    std::vector<double> solution_;
+    std::vector<double> capacitor_voltages_;
+    std::vector<double> capacitor_currents_;
+};
+
+// the deck's .tran from time zero, with every accepted point; the stepping
+// follows Settings, and every failure throws ConvergenceError
+Result run_transient(const spice::Deck& deck, const Settings& settings);
+
+// the deck's own .option values over the defaults
+Settings settings_for(const spice::Deck& deck, Settings settings = {});
+
+}

@@ -1,0 +1,6 @@
+tran with a zero step
+vin in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 0 2n
+.end
