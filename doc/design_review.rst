@@ -10,10 +10,13 @@ The first table holds the findings of "Design review of the windowfit plan"
 (sections R1 to R14). The second holds the cases of a later reading of the
 plan and the specification, which were found by reasoning and were not
 simulated when they were filed. The third holds the findings of the review
-that attacked the plan as amended by those cases.
+that attacked the plan as amended by those cases. The fourth holds the third
+round of the same document (sections R15 to R17), on transient analysis,
+table transistors and the sample library.
 
-The figures of rows R1 to R14 are quoted from that document and were not
-measured again for this table. The figures of rows D1 to D10 were read from
+The figures of rows R1 to R17 are quoted from that document and were not
+measured again for this table, except where a row names the run that
+measured them. The figures of rows D1 to D10 were read from
 the kit's Liberty files or measured by short OpenSTA and ngspice probes
 during that review, which are not committed, except where a row names a
 committed script.
@@ -289,3 +292,66 @@ Review of the amended plan
        ``LinearSolve.BothPathsNameTheSameColumnAfterReordering``,
        ``LinearSolve.NearlyCancellingStampsAreSingular``,
        ``LinearSolve.PivotToleranceEdges``. Not built: ``plan:inductor``.
+
+Review of transient analysis, table transistors and the sample library
+------------------------------------------------------------------------
+
+The figures in the last column come from the ``.ci/run`` of the commit that
+added the transient solver, on the development machine: ``windowfit bench
+tran`` over the ten decks of ``tests/cases/tran/`` against ngspice-45, and
+``windowfit bench recursion``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Refinement that stops at 2 ps between grid points and a solver that
+       may be 2 ps off ngspice add up to more than the bound at the point
+       between grid points that signoff samples. Errors taken as a share of
+       a crossing time 3 ns into a chain allow 150 ps.
+     - high
+     - The bound is split: refinement to 1.25% or 0.5 ps, and a solver
+       design target of 3.75% or 1.5 ps printed as a stretch row beside the
+       gate. Every crossing error is a share of that stage's own delay or
+       slew.
+     - ``windowfit bench tran`` measures every node's delay from the input
+       and from its neighbour nearer the input and its own 10-90% slew, and
+       takes each error as a share of that value: worst 0.21 of the gate
+       (spec row ``crossing_error``) and 0.28 of the design target (stretch
+       row ``crossing_target``), both on ``slew_n1_fall`` of
+       ``ladder1_5ps`` with backward Euler. Not built: refinement
+       (``plan:measure``) and the inverter chains
+       (``plan:tran:inverter-chains``).
+   * - R16
+     - With the companion current reversed, a quiet node flips by about
+       3.3 V every step, so a run with step control ends in an error, a
+       non-finite value or a time-out, and no constraint moves.
+     - high
+     - The solver faults are aimed at a fixed-step RC-ladder bench that
+       prints the worst difference from the exact step recursion of both
+       methods. Rejections by the error estimate count with Newton's, and a
+       step below a minimum stops the run with an error naming the time and
+       node.
+     - ``windowfit bench recursion`` (spec row ``recursion_difference``,
+       at most 1 nV; 30 fV on the clean build). The fault
+       ``tests/faults/capacitor_companion_reversed.patch`` is caught by that
+       row at 1.8e15 fV in ``signoff run``. ``TransientLimits.*`` hold a
+       case just past the Newton limit, the halvings in a row and the
+       minimum step. With the same patch, ``windowfit tran`` on
+       ``ladder5_5ps`` stopped with "step below the minimum" for both
+       methods; that run is not a committed test.
+   * - R17
+     - A table cache keyed by model files, geometry and corner keeps serving
+       old tables after the sweep deck or the ngspice version changes.
+     - medium
+     - The key is the SHA-256 of the whole sweep deck text, the contents of
+       every included model file, the ngspice version and a table-format
+       version.
+     - Not built: ``plan:device-tables``, whose row carries the key and the
+       test that changes each part of it.

@@ -62,7 +62,8 @@ column. The largest stamp is taken before the stamps are summed, so that
 conductances which cancel to a rounding residue (0.1 + 0.2 - 0.3 S) are
 singular and not a residue measured against itself. Because the check is
 relative to the column, a node held only by a very small conductance is
-still solved as posed. A result that is not finite is an error.
+still solved as posed. A result that is not finite is an error. A circuit with a diode has no
+linear DC solve, and ``windowfit op`` refuses it.
 
 Topology check
 --------------
@@ -79,7 +80,7 @@ they meet.
      - Role at DC
    * - voltage source
      - source
-   * - resistor, transistor channel, junction
+   * - resistor, diode, transistor channel, junction
      - path
    * - VCCS controlled by its own output pair
      - path
@@ -94,14 +95,19 @@ sent.
 SPICE subset
 ------------
 
-The reader takes R, C, V, I and G cards, ``.op`` and ``.end``, comments,
-continuation lines and SPICE scale suffixes (atto to tera, ``meg`` and
-``mil``), with values kept as exact fractions. Numbers, suffixes and
-comments follow ngspice-45, except that digits or punctuation after a
-number (``1k2``, ``2k$c``), which ngspice drops, are an error. Any other card, a wrong field
-count, a bad number, a zero resistance, a duplicate name, a name with
-``(``, ``)`` or ``#`` (which ngspice rewrites in its results) or a deck
-without elements is an error that names the file and line.
+The reader takes R, C, V, I, G and D cards, ``.op``, ``.tran``, ``.ic``,
+``.meas tran``, ``.model`` for diodes, ``.option`` with reltol, abstol,
+vntol and klu, and ``.end``, with comments, continuation lines and SPICE
+scale suffixes (atto to tera, ``meg`` and ``mil``). Element values are kept
+as exact fractions. Sources take a DC value and a PULSE or PWL function, and
+a diode model takes IS and N only. Numbers, suffixes and comments follow
+ngspice-45, except that digits or punctuation after a number (``1k2``,
+``2k$c``), which ngspice drops, are an error, and so are PWL times that do
+not increase, which ngspice only warns about. Any other card, a wrong field
+count, a bad number, a zero resistance, a duplicate name, a name with ``(``,
+``)`` or ``#`` (which ngspice rewrites in its results) or a deck without
+elements is an error that names the file and line. The transient cards are
+described in the transient analysis manual.
 
 DC bench
 --------
