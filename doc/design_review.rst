@@ -12,7 +12,10 @@ plan and the specification, which were found by reasoning and were not
 simulated when they were filed. The third holds the findings of the review
 that attacked the plan as amended by those cases. The fourth holds the third
 round of the same document (sections R15 to R17), on transient analysis,
-table transistors and the sample library.
+table transistors and the sample library. The fifth holds the findings of a
+review of the transient solver's step control as built, which refines the
+plan's section Transient analysis, by a reviewer who read only the
+specification, the plan and that refinement.
 
 The figures of rows R1 to R17 are quoted from that document and were not
 measured again for this table, except where a row names the run that
@@ -355,3 +358,97 @@ tran`` over the ten decks of ``tests/cases/tran/`` against ngspice-45, and
        version.
      - Not built: ``plan:device-tables``, whose row carries the key and the
        test that changes each part of it.
+
+Review of the step control as built
+-----------------------------------
+
+The refinement under review: the first step of every segment between
+breakpoints goes by backward Euler and is judged, with a rollback, once the
+next point exists; corners closer than a spacing are merged; the operating
+point limits only the nodes of nonlinear elements; ``.meas`` crossings follow
+ngspice's rule. The reviewer worked the cases below with ngspice-45 and a
+model of the rules of its own, not with the project's code. Every test named
+in the last column is in ``tests/unit/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Two clock phases whose corners land one rounding step apart near
+       120 ns (2.6e-23 s, 1.8 times the minimum step) are not merged, and the
+       restart step after the first of them is below the minimum, or does
+       not advance the time.
+     - medium
+     - Corners are merged at ngspice's spacing of 5e-5 of the maximum step,
+       and a step that does not advance the time is an error.
+     - ``TransientStepping.TwoPhaseClockPastAThousandPeriods`` (7.35 ps
+       against ngspice's 7.354 ps at the 121st period),
+       ``TransientStepping.CornersARoundingStepApart``,
+       ``TransientStepping.ResistiveDeckWithCloseCornersEnds``.
+   * - T2
+     - A near-vertical source edge across a capacitor makes the charge jump
+       inside the first step, so its error is the same at every step size
+       and the rollbacks run down to the minimum step.
+     - medium
+     - The first step is taken again at most ten times, and then it stands
+       and the breakpoint point leaves the differences. A PULSE rise or fall
+       of zero takes the print step, as in ngspice.
+     - ``TransientStepping.VerticalEdgeAcrossACapacitor`` (105.87 ps against
+       ngspice's 105.88 ps), ``PulseValue.LeftOutOrZeroEdgesTakeThePrintStep``.
+   * - T3
+     - A corner one rounding step before the stop time, merged into the
+       stop, would leave a last step below the minimum.
+     - low
+     - The stop time absorbs a corner just before it, so the run ends at the
+       stop time with no such step. This was already so in the code and is
+       now in the manual.
+     - ``TransientStepping.CornersARoundingStepApart`` (eight periods of
+       2.5 ns end a rounding step before 20 ns).
+   * - T4
+     - A first step of a tenth of the first breakpoint is ten times
+       ngspice's when a corner lies very early.
+     - low
+     - The first step is a tenth of the smallest of the print-step and
+       stop-time terms, the maximum step and a tenth of the first
+       breakpoint, as in ngspice. A corner at time zero is not a breakpoint.
+     - ``TransientLimits.*`` (each case states the first step it relies on),
+       ``TransientHand.SlowRampFromTimeZero``.
+   * - T5
+     - A comparison deck with a coarse print step and no maximum step
+       measures ngspice's own truncation error (2.5 ps on a 42 ps slew)
+       rather than the solver's.
+     - medium
+     - The bench decks of ``tests/cases/tran/`` step at most 1 or 2 ps on
+       both sides against edges of 5 ps and more, and a comparison deck must
+       keep its maximum step at that scale. No deck was changed.
+     - ``windowfit bench tran``: worst share 0.21 of the bound. On a probe
+       deck with a 1.18 ns maximum step, both simulators run with a 0.1 ps
+       maximum step gave 378.0 ps, against which windowfit at the deck's
+       step was 0.75% off and ngspice 3.6% (run by hand, not a committed
+       test).
+   * - T6
+     - The tolerance sentence can be read as max(reltol q, chgtol), which
+       at 7e-14 C switches error control off for femtofarad nodes.
+     - medium
+     - The manual gives the tolerance as a formula. The code was already
+       reltol max(|q|, chgtol).
+     - ``TransientHand.StepIntoRcCrossesHalfAtRcLn2``,
+       ``TransientHand.SlowRampFromTimeZero``.
+   * - T7
+     - A companion current reversed in the stamp alone grows about 2.7 times
+       a step with the trapezoidal rule, so the fixed-step bench ends in a
+       Newton error, which is no catch. The manual's claim of two Newton
+       iterations for a linear circuit is false when a node moves more than
+       0.3 V.
+     - low
+     - The planted fault reverses the companion's own source, which stays
+       bounded with both methods and is caught with a figure. The manual
+       says two iterations only when no node moves more than 0.3 V.
+     - ``signoff run``: ``capacitor_companion_reversed`` caught by
+       ``recursion_difference`` at 1.8e15 fV.

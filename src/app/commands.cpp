@@ -1,5 +1,6 @@
 #include "app/commands.h"
 
+#include "app/arguments.h"
 #include "app/pending.h"
 #include "measure/dc_compare.h"
 #include "mna/solve.h"
@@ -25,26 +26,10 @@ namespace windowfit::app {
 
 namespace {
 
-po::variables_map parse(const std::vector<std::string>& arguments, const po::options_description& options,
-                        const po::positional_options_description& positional)
-{
-    po::variables_map values;
-    po::store(po::command_line_parser(arguments).options(options).positional(positional).run(), values);
-    po::notify(values);
-    return values;
-}
-
 std::string number(double value)
 {
     char text[32];
     std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
-std::string figure(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.3g", value);
     return text;
 }
 

@@ -1,5 +1,6 @@
 #include "app/commands.h"
 
+#include "app/arguments.h"
 #include "measure/recursion.h"
 #include "measure/tran_compare.h"
 #include "reference/batch.h"
@@ -24,22 +25,6 @@ namespace fs = std::filesystem;
 namespace windowfit::app {
 
 namespace {
-
-po::variables_map parse(const std::vector<std::string>& arguments, const po::options_description& options,
-                        const po::positional_options_description& positional)
-{
-    po::variables_map values;
-    po::store(po::command_line_parser(arguments).options(options).positional(positional).run(), values);
-    po::notify(values);
-    return values;
-}
-
-std::string figure(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.4g", value);
-    return text;
-}
 
 std::string seconds(double value)
 {
@@ -132,9 +117,9 @@ std::string mesh_deck(int columns, int rows)
 
 void print_speed(const std::string& name, const Compared& compared)
 {
-    std::cout << "speed_" << name << "_windowfit_ms = " << figure(compared.windowfit_ms) << "\n";
-    std::cout << "speed_" << name << "_ngspice_ms = " << figure(compared.ngspice_ms) << "\n";
-    std::cout << "speed_" << name << "_ratio = " << figure(compared.windowfit_ms / compared.ngspice_ms) << "\n";
+    std::cout << "speed_" << name << "_windowfit_ms = " << figure(compared.windowfit_ms, 4) << "\n";
+    std::cout << "speed_" << name << "_ngspice_ms = " << figure(compared.ngspice_ms, 4) << "\n";
+    std::cout << "speed_" << name << "_ratio = " << figure(compared.windowfit_ms / compared.ngspice_ms, 4) << "\n";
 }
 
 int bench_tran(const std::vector<std::string>& arguments)
@@ -170,7 +155,7 @@ int bench_tran(const std::vector<std::string>& arguments)
             const auto& worst = measure::worst_crossing(compared.errors);
             std::cout << "# " << stem << " " << method_name << ": worst " << worst.name << " windowfit "
                       << seconds(worst.windowfit) << " s, ngspice " << seconds(worst.ngspice) << " s\n";
-            std::cout << stem << "_" << method_name << "_worst_share = " << figure(worst.gate_share) << "\n";
+            std::cout << stem << "_" << method_name << "_worst_share = " << figure(worst.gate_share, 4) << "\n";
             everything.insert(everything.end(), compared.errors.begin(), compared.errors.end());
             if (method == mna::Integration::trapezoidal)
                 timed[deck.filename().string()] = compared;
@@ -183,8 +168,8 @@ int bench_tran(const std::vector<std::string>& arguments)
         worst_target = std::max(worst_target, row.target_share);
     std::cout << "# worst of all: " << worst.name << "\n";
     std::cout << "crossings = " << everything.size() << "\n";
-    std::cout << "worst_share = " << figure(worst.gate_share) << "\n";
-    std::cout << "worst_target_share = " << figure(worst_target) << "\n";
+    std::cout << "worst_share = " << figure(worst.gate_share, 4) << "\n";
+    std::cout << "worst_target_share = " << figure(worst_target, 4) << "\n";
 
     // speed, which gates nothing
     std::string ladder = values["speed-ladder"].as<std::string>();
@@ -262,11 +247,11 @@ int bench_recursion(const std::vector<std::string>& arguments)
                     difference = std::max(difference, std::isnan(gap) ? INFINITY : gap);
                 }
             std::string name = deck.file + (method == mna::Integration::trapezoidal ? "_trap" : "_be");
-            std::cout << name << "_worst_fv = " << figure(difference * 1e15) << "\n";
+            std::cout << name << "_worst_fv = " << figure(difference * 1e15, 4) << "\n";
             worst = std::max(worst, difference);
         }
     }
-    std::cout << "worst_fv = " << figure(worst * 1e15) << "\n";
+    std::cout << "worst_fv = " << figure(worst * 1e15, 4) << "\n";
     return 0;
 }
 

@@ -459,7 +459,6 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
         for (long index = 1; index <= steps; ++index) {
             double time = std::min(tran.stop, static_cast<double>(index) * tran.step);
             Attempt attempt = transient.attempt_at(time, time - transient.time());
-            result.statistics.iterations += attempt.converged ? 0 : attempt.iterations;
             if (!attempt.converged)
                 throw ConvergenceError(time, attempt.failed_node,
                                        "no convergence in " + std::to_string(settings.newton_iterations) +
@@ -475,16 +474,20 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
     size_t next_stop = 0;
     const size_t keep = static_cast<size_t>(order_of(settings.method)) + 1;
 
-    // corners closer than the minimum step are one stop, the earlier of them,
-    // so that a near-vertical edge starts at a point; the run still ends at
-    // the stop time
+    // corners closer than ngspice's breakpoint spacing (5e-5 of the maximum
+    // step, as built without XSPICE) are one stop, the earlier of them, so
+    // that a near-vertical edge starts at a point and no restart step falls
+    // below the minimum; the stop time absorbs a corner just before it
+    double spacing = 5e-5 * max_step;
     std::vector<double> merged;
     for (double stop : stops) {
-        if (stop <= minimum_step)
+        if (stop <= spacing)
             continue;
-        if (merged.empty() || stop - merged.back() > minimum_step)
+        if (merged.empty() || stop - merged.back() > spacing)
             merged.push_back(stop);
     }
+    if (merged.empty())
+        merged.push_back(tran.stop);
     merged.back() = tran.stop;
     stops = merged;
 
@@ -506,11 +509,12 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
     double first_step = 0;
     bool first_step_unjudged = false;
     int first_step_halvings = 0;
+    int first_step_retakes = 0;
 
-    // ngspice's first step, a hundredth of the smaller of the print step and a
-    // hundredth of the run, within the maximum step and a tenth of the first stop
-    double step = std::min({std::min(tran.stop / 100, tran.step) / 100, max_step, 0.1 * stops.front()});
-    step = std::max(step, std::min(minimum_step, stops.front()));
+    // ngspice's first step: a tenth of the smaller of the print step and a
+    // hundredth of the run, within the maximum step and a tenth of the first
+    // stop, and a tenth of that
+    double step = std::min({std::min(tran.stop / 100, tran.step) / 10, max_step, 0.1 * stops.front()}) / 10;
     int halvings = 0;
 
     auto capacitor_node = [&](int slot) {
@@ -540,9 +544,12 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
         else if (2 * step > gap)
             step = gap / 2;
 
+        double time = landing ? target : transient.time() + step;
+        if (!(time > transient.time()))
+            throw ConvergenceError(time, "", "time does not advance from t = " + seconds(transient.time()) +
+                                                 " with a step of " + seconds(step));
         bool first = history.times.size() == 1;
-        Attempt attempt = transient.attempt_at(landing ? target : transient.time() + step, step,
-                                               first ? mna::Integration::backward_euler : settings.method);
+        Attempt attempt = transient.attempt_at(time, step, first ? mna::Integration::backward_euler : settings.method);
         if (!attempt.converged) {
             result.statistics.newton_rejections++;
             result.statistics.iterations += attempt.iterations;
@@ -553,7 +560,19 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
 
         if (first_step_unjudged) {
             ErrorEstimate check = estimate_first_step(history, attempt, settings);
+
+            // a charge that jumps with an ideal source edge gives the same error
+            // at any first step, so after the last retake the step stands and
+            // the point at the breakpoint leaves the differences
+            if (check.ratio > 1 && first_step_retakes == settings.first_step_retakes) {
+                history.times.erase(history.times.begin());
+                history.charges.erase(history.charges.begin());
+                history.currents.erase(history.currents.begin());
+                first_step_unjudged = false;
+                check.ratio = 0;
+            }
             if (check.ratio > 1) {
+                ++first_step_retakes;
                 std::string node = capacitor_node(check.capacitor);
                 std::string name = transient.capacitor(check.capacitor).name;
                 transient.restore(segment_start);
@@ -600,6 +619,7 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
             segment_statistics = result.statistics;
             first_step_unjudged = false;
             first_step_halvings = 0;
+            first_step_retakes = 0;
             if (next_stop < stops.size()) {
                 double next_gap = stops[next_stop] - transient.time();
                 step = std::max(0.1 * std::min(step, next_gap), std::min(minimum_step, next_gap));

@@ -31,6 +31,7 @@ struct Settings {
     int operating_point_iterations = 100;
     int halvings = 30;
     int minimum_step_halvings = 36;
+    int first_step_retakes = 10;
 
     mna::LinearSolver solver = mna::LinearSolver::automatic;
 };

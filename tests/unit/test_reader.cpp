@@ -1,3 +1,4 @@
+#include "reader_helpers.h"
 #include "spice/deck.h"
 #include "spice/number.h"
 #include "spice/reader.h"
@@ -9,6 +10,8 @@
 
 namespace {
 
+using namespace windowfit::reader_testing;
+
 using windowfit::mna::Circuit;
 using windowfit::mna::Element;
 using windowfit::mna::ElementKind;
@@ -19,49 +22,9 @@ using windowfit::spice::read_deck;
 using windowfit::spice::read_deck_text;
 using windowfit::spice::write_deck;
 
-std::string case_path(const std::string& name)
-{
-    return std::string(WINDOWFIT_SOURCE_DIR) + "/tests/cases/spice/" + name;
-}
-
-struct Failure {
-    bool thrown = false;
-    std::string message;
-    std::string file;
-    int line = -1;
-};
-
-template <typename Action>
-Failure input_failure(Action action)
-{
-    Failure failure;
-    try {
-        action();
-    } catch (const InputError& error) {
-        failure = Failure{true, error.what(), error.where.file, error.where.line};
-    }
-    return failure;
-}
-
 Failure text_failure(const std::string& text)
 {
     return input_failure([&] { read_deck_text(text, "deck.sp"); });
-}
-
-testing::AssertionResult contains(const std::string& text, const std::string& part)
-{
-    if (text.find(part) != std::string::npos)
-        return testing::AssertionSuccess();
-    return testing::AssertionFailure() << "'" << text << "' does not contain '" << part << "'";
-}
-
-const Element& element_named(const Circuit& circuit, const std::string& name)
-{
-    for (const Element& element : circuit.elements()) {
-        if (element.name == name)
-            return element;
-    }
-    throw std::out_of_range("no element " + name);
 }
 
 // plain numbers

@@ -1,3 +1,4 @@
+#include "reader_helpers.h"
 #include "spice/deck.h"
 #include "spice/reader.h"
 
@@ -8,6 +9,8 @@
 #include <vector>
 
 namespace {
+
+using namespace windowfit::reader_testing;
 
 using windowfit::mna::Circuit;
 using windowfit::mna::DiodeModel;
@@ -23,37 +26,6 @@ using windowfit::spice::read_spice;
 using windowfit::spice::read_spice_text;
 using windowfit::spice::write_deck;
 
-std::string case_path(const std::string& name)
-{
-    return std::string(WINDOWFIT_SOURCE_DIR) + "/tests/cases/spice/" + name;
-}
-
-struct Failure {
-    bool thrown = false;
-    std::string message;
-    std::string file;
-    int line = -1;
-};
-
-template <typename Action>
-Failure input_failure(Action action)
-{
-    Failure failure;
-    try {
-        action();
-    } catch (const InputError& error) {
-        failure = Failure{true, error.what(), error.where.file, error.where.line};
-    }
-    return failure;
-}
-
-testing::AssertionResult contains(const std::string& text, const std::string& part)
-{
-    if (text.find(part) != std::string::npos)
-        return testing::AssertionSuccess();
-    return testing::AssertionFailure() << "'" << text << "' does not contain '" << part << "'";
-}
-
 void expect_error(const std::string& text, int line, const std::string& part)
 {
     SCOPED_TRACE(text);
@@ -63,15 +35,6 @@ void expect_error(const std::string& text, int line, const std::string& part)
     EXPECT_EQ(failure.line, line);
     EXPECT_TRUE(contains(failure.message, "deck.sp:" + std::to_string(line) + ": "));
     EXPECT_TRUE(contains(failure.message, part));
-}
-
-const Element& element_named(const Circuit& circuit, const std::string& name)
-{
-    for (const Element& element : circuit.elements()) {
-        if (element.name == name)
-            return element;
-    }
-    throw std::out_of_range("no element " + name);
 }
 
 const Waveform& waveform_of(const Circuit& circuit, const std::string& name)

@@ -416,6 +416,46 @@ r2 out 0 1k
     EXPECT_NEAR(node_at(deck, result, result.times.size() - 1, "out"), 0.9, 1e-9);
 }
 
+TEST(TransientStepping, TwoPhaseClockPastAThousandPeriods)
+{
+    // corners of the two phases land one rounding step apart near 120 ns, a
+    // few ulps closer than ngspice's breakpoint spacing; ngspice-45 gives
+    // late = 7.354 ps with the trapezoidal rule
+    Deck deck = read_spice_text(R"(two-phase clock on rc loads
+v1 ck 0 pulse(0 1.8 0 10p 10p 490p 1n)
+v2 ckb 0 pulse(1.8 0 0.5n 10p 10p 490p 1n)
+r1 ck a 1k
+c1 a 0 10f
+r2 ckb b 1k
+c2 b 0 10f
+cc a b 2f
+.tran 1p 200n
+.meas tran late TRIG v(ck) VAL=0.9 RISE=121 TARG v(a) VAL=0.9 RISE=121
+.end
+)",
+                                "two_phase.sp");
+    EXPECT_NEAR(measured(deck, Settings{}, "late"), 7.354e-12, 2e-12);
+}
+
+TEST(TransientStepping, VerticalEdgeAcrossACapacitor)
+{
+    // the charge of cin jumps inside the first step after 100 ps at any step
+    // size, so that step stands after its last retake; ngspice-45 gives
+    // half = 105.88 ps with the trapezoidal rule
+    Deck deck = read_spice_text(R"(vertical edge across a capacitor
+v1 in 0 pwl(0 0 100p 0 100.000001p 1.8)
+cin in 0 2f
+cm in a 0.5f
+r1 in a 5k
+c1 a 0 2f
+.tran 1p 1n
+.meas tran half WHEN v(a)=0.9 RISE=1
+.end
+)",
+                                "vertical.sp");
+    EXPECT_NEAR(measured(deck, Settings{}, "half"), 105.88e-12, 2e-12);
+}
+
 TEST(TransientOperatingPoint, LinearSupplyNeedsNoLimit)
 {
     // only the nodes of a diode are limited in the operating point, so a 40 V
