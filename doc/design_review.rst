@@ -299,8 +299,8 @@ Review of the amended plan
 Review of transient analysis, table transistors and the sample library
 ------------------------------------------------------------------------
 
-The figures in the last column come from the ``.ci/run`` of the commit that
-added the transient solver, on the development machine: ``windowfit bench
+The figures in the last column come from the ``.ci/run`` of commit 6a5d415
+on the development machine: ``windowfit bench
 tran`` over the ten decks of ``tests/cases/tran/`` against ngspice-45, and
 ``windowfit bench recursion``.
 
@@ -387,8 +387,10 @@ in the last column is in ``tests/unit/``.
      - medium
      - Corners are merged at ngspice's spacing of 5e-5 of the maximum step,
        and a step that does not advance the time is an error.
-     - ``TransientStepping.TwoPhaseClockPastAThousandPeriods`` (7.35 ps
-       against ngspice's 7.354 ps at the 121st period),
+     - ``TransientStepping.TwoPhaseClockPastAThousandPeriods``, which
+       holds windowfit within 2 ps of ngspice-45's 7.354 ps at the 121st
+       period (windowfit gave 7.350 ps when both were run by hand on the
+       test's deck),
        ``TransientStepping.CornersARoundingStepApart``,
        ``TransientStepping.ResistiveDeckWithCloseCornersEnds``.
    * - T2
@@ -399,8 +401,10 @@ in the last column is in ``tests/unit/``.
      - The first step is taken again at most ten times, and then it stands
        and the breakpoint point leaves the differences. A PULSE rise or fall
        of zero takes the print step, as in ngspice.
-     - ``TransientStepping.VerticalEdgeAcrossACapacitor`` (105.87 ps against
-       ngspice's 105.88 ps), ``PulseValue.LeftOutOrZeroEdgesTakeThePrintStep``.
+     - ``TransientStepping.VerticalEdgeAcrossACapacitor``, which holds
+       windowfit within 2 ps of ngspice-45's 105.88 ps (windowfit gave
+       105.87 ps when both were run by hand on the test's deck),
+       ``PulseValue.LeftOutOrZeroEdgesTakeThePrintStep``.
    * - T3
      - A corner one rounding step before the stop time, merged into the
        stop, would leave a last step below the minimum.
