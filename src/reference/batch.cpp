@@ -184,10 +184,6 @@ OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)
     return point;
 }
 
-}
-
-namespace windowfit::reference {
-
 std::string insert_before_end(const std::string& deck_text, const std::string& lines)
 {
     size_t start = 0;
@@ -195,10 +191,10 @@ std::string insert_before_end(const std::string& deck_text, const std::string& l
         size_t end = deck_text.find('\n', start);
         if (end == std::string::npos)
             end = deck_text.size();
-        std::string line = deck_text.substr(start, end - start);
-        size_t first = line.find_first_not_of(" \t");
-        size_t last = line.find_last_not_of(" \t\r");
-        if (start > 0 && first != std::string::npos && lowercase(line.substr(first, last - first + 1)) == ".end")
+        // the card is its first word, so a comment may follow it, as the reader allows
+        std::istringstream line(lowercase(deck_text.substr(start, end - start)));
+        std::string card;
+        if (start > 0 && line >> card && card == ".end")
             return deck_text.substr(0, start) + lines + deck_text.substr(start);
         start = end + 1;
     }

@@ -87,6 +87,12 @@ TEST(InsertBeforeEnd, AppendedWithoutEndCard)
     EXPECT_EQ(insert_before_end("stage\nr1 a 0 1k", lines), "stage\nr1 a 0 1k\n" + lines);
 }
 
+TEST(InsertBeforeEnd, CommentAfterEndCard)
+{
+    EXPECT_EQ(insert_before_end("stage\nr1 a 0 1k\n.end $ last card\n", lines),
+              "stage\nr1 a 0 1k\n" + lines + ".end $ last card\n");
+}
+
 TEST(InsertBeforeEnd, ControlBlockEndIsPassed)
 {
     std::string control = "stage\nr1 a 0 1k\n.control\nrun\n.endc\n";
