@@ -56,14 +56,19 @@ Exact mode solves over ``boost::multiprecision::cpp_rational`` with dense
 Gaussian elimination and partial pivoting, where any zero pivot means a
 singular matrix. In double precision, systems of up to 200 unknowns use
 ``Eigen::PartialPivLU`` and larger ones ``Eigen::SparseLU`` with COLAMD
-ordering. A pivot at or below 1e-13 of the largest stamp in its column
-counts as zero on both paths, and the error names the node or branch of that
+ordering. Before either factorisation every row is scaled by a power of two
+to a largest stamp between 1/2 and 1, which leaves the solution exact and
+lets partial pivoting weigh a node's conductances and a source's unit
+entries alike. Without it, a supply node held to ground only by transistor
+leakage (1e-12 S against the source's 1) gave its pivot to the supply row
+and left a false near-zero pivot at the source current. A pivot at or below
+1e-13 of the largest scaled stamp in its column counts as zero on both paths, and the error names the node or branch of that
 column. The largest stamp is taken before the stamps are summed, so that
 conductances which cancel to a rounding residue (0.1 + 0.2 - 0.3 S) are
 singular and not a residue measured against itself. Because the check is
 relative to the column, a node held only by a very small conductance is
-still solved as posed. A result that is not finite is an error. A circuit with a diode has no
-linear DC solve, and ``windowfit op`` refuses it.
+still solved as posed. A result that is not finite is an error. A circuit with a diode or a
+transistor has no linear DC solve, and ``windowfit op`` refuses it.
 
 Topology check
 --------------

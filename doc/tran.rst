@@ -17,9 +17,13 @@ the value of its waveform at that time and every capacitor open. A node named
 on an ``.ic`` card is held at its value by a 1e10 S conductance during the
 operating point and released for the transient, as ngspice does without
 ``uic``. The capacitor currents start at zero. The operating point may take
-up to 100 Newton iterations, and only the nodes of a diode are limited to
-0.3 V per iteration there, so a linear supply of any voltage is reached in
-one solve. A deck that fails the topology check of the MNA core is not run.
+up to 100 Newton iterations, and only the nodes of a diode or a transistor
+are limited to 0.3 V per iteration there, so a linear supply of any voltage
+is reached in one solve. When a circuit with transistors finds no operating
+point that way, it steps gmin as ngspice does: a conductance from every node
+to ground, 10 mS at first and a decade less at each of ten steps, each
+solved from the last, then none. A deck that fails the topology check of
+the MNA core is not run.
 
 Companion models
 ----------------
@@ -123,8 +127,8 @@ the first breakpoint. After a breakpoint the step restarts at a tenth of the
 smaller of the last step and the gap to the next breakpoint.
 
 After each converged attempt the divided differences of every capacitor
-charge over the points since the last breakpoint give the local truncation
-error. With the trapezoidal rule the third difference D3 gives h^3 D3 / 2
+charge, and of the four terminal charges of every table transistor, over the
+points since the last breakpoint give the local truncation error. With the trapezoidal rule the third difference D3 gives h^3 D3 / 2
 once three earlier points exist, and otherwise the second difference D2
 gives h^2 D2. Over a step from charge q_0 and current i_0 to q_1 and i_1,
 the tolerance of each capacitor is

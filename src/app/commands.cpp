@@ -203,7 +203,9 @@ int command_bench(const std::vector<std::string>& arguments)
         return command_bench_tran(rest);
     if (which == "recursion")
         return command_bench_recursion(rest);
-    std::cerr << "windowfit bench: dc, mna, tran or recursion\n";
+    if (which == "chain")
+        return command_bench_chain(rest);
+    std::cerr << "windowfit bench: dc, mna, tran, recursion or chain\n";
     return 2;
 }
 

@@ -12,5 +12,6 @@ int command_pending(const std::vector<std::string>& arguments);
 int command_tran(const std::vector<std::string>& arguments);
 int command_bench_tran(const std::vector<std::string>& arguments);
 int command_bench_recursion(const std::vector<std::string>& arguments);
+int command_bench_chain(const std::vector<std::string>& arguments);
 
 }

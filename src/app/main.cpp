@@ -9,12 +9,15 @@ const char* usage = R"(usage: windowfit COMMAND [ARGUMENTS]
 
   op DECK [--exact]         DC operating point of a linear deck
   lint DECK                 topology check alone
-  tran DECK [--method be|trap] [--fixed-step]
-                            transient analysis; prints each .meas in seconds
+  tran DECK [--method be|trap] [--fixed-step] [--corner C]
+                            transient analysis; prints each .meas in seconds,
+                            transistors from the device tables of corner C
   bench dc DIR [--runs D]   windowfit against ngspice .op on every deck of DIR
   bench mna [--sizes N...]  factor-and-solve time of resistor ladders
   bench tran DIR [--runs D] windowfit against ngspice .meas on every deck of DIR
   bench recursion           fixed-step RC ladders against the exact recursion
+  bench chain DIR --corner C
+                            inverter chains of DIR/C against ngspice at corner C
   pending check FILE        rows that may not stand on the pending list
 )";
 

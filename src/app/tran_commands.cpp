@@ -1,8 +1,10 @@
 #include "app/commands.h"
 
 #include "app/arguments.h"
+#include "app/corner_run.h"
 #include "measure/recursion.h"
 #include "measure/tran_compare.h"
+#include "reference/accounting.h"
 #include "reference/batch.h"
 #include "spice/reader.h"
 #include "tran/engine.h"
@@ -192,6 +194,117 @@ int bench_tran(const std::vector<std::string>& arguments)
     return 0;
 }
 
+std::vector<fs::path> decks_in(const fs::path& folder)
+{
+    if (!fs::is_directory(folder))
+        throw mna::InputError({folder.string(), 0}, "no such folder of decks");
+    std::vector<fs::path> decks;
+    for (const auto& entry : fs::directory_iterator(folder))
+        if (entry.path().extension() == ".sp")
+            decks.push_back(entry.path());
+    std::sort(decks.begin(), decks.end());
+    if (decks.empty())
+        throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
+    return decks;
+}
+
+int bench_chain(const std::vector<std::string>& arguments)
+{
+    po::options_description options("bench chain");
+    options.add_options()("dir", po::value<std::string>()->required(), "folder of corner folders of decks")(
+        "corner", po::value<std::string>()->required(), "corner, as tt_025C_1v80")(
+        "runs", po::value<std::string>()->default_value("build/runs"), "run folders")(
+        "speed-deck", po::value<std::string>()->default_value("inv1_chain20_fast.sp"), "deck timed against ngspice")(
+        "reference-header", po::value<std::string>(),
+        "models and .temp of ngspice's side, in place of the corner's own (signoff's $SIGNOFF_HEADER)");
+    po::positional_options_description positional;
+    positional.add("dir", 1);
+    auto values = parse(arguments, options, positional);
+
+    CornerRun run = corner_named(values["corner"].as<std::string>());
+
+    // ngspice's side may take its models from a header of its own, so that a
+    // corner resolved wrongly shows as an error instead of on both sides
+    std::string reference_lines;
+    if (values.count("reference-header")) {
+        fs::path header = fs::absolute(values["reference-header"].as<std::string>());
+        if (!fs::is_regular_file(header))
+            throw mna::InputError({header.string(), 0}, "no such reference header");
+        reference_lines = ".include \"" + header.string() + "\"\n";
+        std::cout << "# ngspice models and temperature from " << header.string() << "\n";
+    }
+    fs::path folder = fs::path(values["dir"].as<std::string>()) / run.corner.name;
+    fs::path runs = values["runs"].as<std::string>();
+    std::vector<fs::path> paths = decks_in(folder);
+    std::cout << "# corner " << describe(run.corner) << "\n";
+
+    std::vector<spice::Deck> decks;
+    for (const auto& path : paths) {
+        decks.push_back(spice::read_spice(path.string()));
+        check_deck_for_corner(decks.back(), run.corner);
+    }
+    std::vector<const spice::Deck*> pointers;
+    for (const auto& deck : decks)
+        pointers.push_back(&deck);
+    device::TableSet tables = corner_tables(pointers, run, runs);
+    std::cout << "# device tables: " << tables.loaded << " from the cache, " << tables.swept << " swept\n";
+
+    std::vector<measure::CrossingError> everything;
+    long outside = 0;
+    bool timed = false;
+    double windowfit_ms = 0, ngspice_ms = 0;
+    std::string speed_deck = values["speed-deck"].as<std::string>();
+    for (size_t index = 0; index < paths.size(); ++index) {
+        const spice::Deck& deck = decks[index];
+        std::string stem = paths[index].stem().string();
+        tran::Settings settings = tran::settings_for(deck);
+
+        auto started = std::chrono::steady_clock::now();
+        tran::Result result = tran::run_transient(deck, settings, tables_of(deck.circuit, tables));
+        double own_ms = elapsed_ms(started);
+        auto measured = tran::measure(deck, result);
+
+        fs::path run_folder = runs / "chain" / run.corner.name / stem;
+        std::string options = ngspice_options(settings) + ".options acct\n";
+        std::string text = reference::insert_before_end(
+            read_text(paths[index]), reference_lines.empty() ? ngspice_corner_lines(run, options) : reference_lines + options);
+        auto reference = reference::run_measurements(deck, text, run_folder);
+        double reference_ms = 1000 * reference::transient_seconds(run_folder / "ngspice.log");
+
+        auto errors = measure::compare_crossings(measured, reference, paths[index].string());
+        const auto& worst = measure::worst_crossing(errors);
+        std::cout << "# " << stem << ": worst " << worst.name << " windowfit " << seconds(worst.windowfit)
+                  << " s, ngspice " << seconds(worst.ngspice) << " s; " << result.statistics.accepted
+                  << " points, " << result.statistics.outside_points << " outside the tables\n";
+        std::cout << stem << "_worst_share = " << figure(worst.gate_share, 4) << "\n";
+        everything.insert(everything.end(), errors.begin(), errors.end());
+        outside += result.statistics.outside_points;
+        if (paths[index].filename() == speed_deck) {
+            timed = true;
+            windowfit_ms = own_ms;
+            ngspice_ms = reference_ms;
+        }
+    }
+
+    const auto& worst = measure::worst_crossing(everything);
+    double worst_target = 0;
+    for (const auto& row : everything)
+        worst_target = std::max(worst_target, row.target_share);
+    std::cout << "# worst of all: " << worst.name << "\n";
+    std::cout << "crossings = " << everything.size() << "\n";
+    std::cout << "worst_share = " << figure(worst.gate_share, 4) << "\n";
+    std::cout << "worst_target_share = " << figure(worst_target, 4) << "\n";
+    std::cout << "outside_points = " << outside << "\n";
+
+    // speed of the transient alone, which gates nothing
+    if (!timed)
+        throw mna::InputError({(folder / speed_deck).string(), 0}, "no such deck to time (--speed-deck)");
+    std::cout << "speed_windowfit_ms = " << figure(windowfit_ms, 4) << "\n";
+    std::cout << "speed_ngspice_ms = " << figure(ngspice_ms, 4) << "\n";
+    std::cout << "speed_ratio = " << figure(windowfit_ms / ngspice_ms, 4) << "\n";
+    return 0;
+}
+
 int bench_recursion(const std::vector<std::string>& arguments)
 {
     po::options_description options("bench recursion");
@@ -262,7 +375,9 @@ int command_tran(const std::vector<std::string>& arguments)
     po::options_description options("tran");
     options.add_options()("deck", po::value<std::string>()->required(), "SPICE deck")(
         "method", po::value<std::string>()->default_value("trap"), "be or trap")(
-        "fixed-step", "step at the .tran step with no step control");
+        "fixed-step", "step at the .tran step with no step control")(
+        "corner", po::value<std::string>(), "corner whose device tables solve the transistors")(
+        "runs", po::value<std::string>()->default_value("build/runs"), "run folders of table sweeps");
     po::positional_options_description positional;
     positional.add("deck", 1);
     auto values = parse(arguments, options, positional);
@@ -272,14 +387,29 @@ int command_tran(const std::vector<std::string>& arguments)
     settings.method = method_named(values["method"].as<std::string>());
     settings.fixed_step = values.count("fixed-step") > 0;
 
-    tran::Result result = tran::run_transient(deck, settings);
+    device::TableSet tables;
+    tran::DeviceTables devices;
+    if (values.count("corner")) {
+        CornerRun run = corner_named(values["corner"].as<std::string>());
+        check_deck_for_corner(deck, run.corner);
+        std::cerr << "# corner " << describe(run.corner) << "\n";
+        tables = corner_tables({&deck}, run, values["runs"].as<std::string>());
+        devices = tables_of(deck.circuit, tables);
+    } else if (!deck.circuit.transistors.empty()) {
+        throw mna::InputError({deck.file, deck.circuit.elements().front().where.line},
+                              "the deck holds transistors; give a corner (--corner) for their device tables");
+    }
+
+    tran::Result result = tran::run_transient(deck, settings, devices);
     for (const auto& measured : tran::measure(deck, result))
         std::cout << measured.name << " = " << seconds(measured.value) << "\n";
+    if (!deck.circuit.transistors.empty())
+        std::cout << "outside_points = " << result.statistics.outside_points << "\n";
     std::cout << std::flush;
     const auto& statistics = result.statistics;
     std::cerr << "# " << statistics.accepted << " points, " << statistics.iterations << " Newton iterations, "
               << statistics.newton_rejections << " steps rejected by Newton and " << statistics.error_rejections
-              << " by the error estimate\n";
+              << " by the error estimate, " << statistics.outside_points << " outside the device tables\n";
     return 0;
 }
 
@@ -291,6 +421,11 @@ int command_bench_tran(const std::vector<std::string>& arguments)
 int command_bench_recursion(const std::vector<std::string>& arguments)
 {
     return bench_recursion(arguments);
+}
+
+int command_bench_chain(const std::vector<std::string>& arguments)
+{
+    return bench_chain(arguments);
 }
 
 }

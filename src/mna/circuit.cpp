@@ -1,5 +1,7 @@
 #include "mna/circuit.h"
 
+#include <cstdio>
+
 namespace windowfit::mna {
 
 Circuit::Circuit()
@@ -50,6 +52,9 @@ void Circuit::add(Element element)
         throw InputError(element.where, "element " + element.name + " names an unknown waveform");
     if (element.kind == ElementKind::diode && (element.model < 0 || element.model >= static_cast<int>(diode_models.size())))
         throw InputError(element.where, "diode " + element.name + " names an unknown model");
+    if (element.kind == ElementKind::transistor &&
+        (element.model < 0 || element.model >= static_cast<int>(transistors.size())))
+        throw InputError(element.where, "transistor " + element.name + " names an unknown geometry");
 
     if (element.kind == ElementKind::voltage_source) {
         branch_of_element_.push_back(static_cast<int>(element_of_branch_.size()));
@@ -68,7 +73,7 @@ const std::vector<Element>& Circuit::elements() const
 bool Circuit::linear() const
 {
     for (const auto& element : elements_)
-        if (element.kind == ElementKind::diode)
+        if (element.kind == ElementKind::diode || element.kind == ElementKind::transistor)
             return false;
     return true;
 }
@@ -95,6 +100,17 @@ std::string Circuit::unknown_name(int unknown) const
         return "v(" + node_names_.at(static_cast<size_t>(unknown + 1)) + ")";
     int element = element_of_branch_.at(static_cast<size_t>(unknown - nodes));
     return "i(" + elements_[static_cast<size_t>(element)].name + ")";
+}
+
+std::string Transistor::geometry() const
+{
+    std::string text = family;
+    char value[40];
+    for (const auto& [name, number] : parameters) {
+        std::snprintf(value, sizeof value, "%.12g", number);
+        text += " " + name + "=" + value;
+    }
+    return text;
 }
 
 static std::string located(const SourceLocation& where, const std::string& message)

@@ -11,7 +11,7 @@ namespace windowfit::mna {
 
 using Rational = boost::multiprecision::cpp_rational;
 
-enum class ElementKind { resistor, capacitor, voltage_source, current_source, vccs, diode };
+enum class ElementKind { resistor, capacitor, voltage_source, current_source, vccs, diode, transistor };
 
 struct SourceLocation {
     std::string file;
@@ -34,10 +34,28 @@ struct DiodeModel {
     SourceLocation where;
 };
 
+// a PDK transistor, solved from the corner's device tables; parameters are
+// the instance parameters that select the model (w, l, nf, ad, as, pd, ps and
+// the rest) as the netlist gives them (M-card ones after .option scale),
+// sorted by name, with the multiplier m kept apart because it only scales
+// the tables
+struct Transistor {
+    std::string family;
+    int polarity = 1;
+    std::vector<std::pair<std::string, double>> parameters;
+    double multiplier = 1;
+
+    // "family name=value ..." with every value to 12 digits; equal texts
+    // share one table
+    std::string geometry() const;
+};
+
 // value units: resistor ohm, capacitor farad, voltage source volt,
 // current source ampere, vccs siemens; a source's value is its dc value and
 // waveform indexes Circuit::waveforms; a diode's model indexes
-// Circuit::diode_models, with p the anode and q the cathode
+// Circuit::diode_models, with p the anode and q the cathode; a transistor
+// has p drain, q gate, c source and d body, and its model indexes
+// Circuit::transistors (polarity 1 n-channel, -1 p-channel)
 struct Element {
     ElementKind kind;
     std::string name;
@@ -76,6 +94,7 @@ public:
     std::string title;
     std::vector<Waveform> waveforms;
     std::vector<DiodeModel> diode_models;
+    std::vector<Transistor> transistors;
 
 private:
     std::vector<std::string> node_names_;

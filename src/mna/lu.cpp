@@ -1,6 +1,7 @@
 #include "mna/lu.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 
 namespace windowfit::mna {
@@ -194,10 +195,40 @@ RepeatedSolver::~RepeatedSolver() = default;
 RepeatedSolver::RepeatedSolver(RepeatedSolver&&) noexcept = default;
 RepeatedSolver& RepeatedSolver::operator=(RepeatedSolver&&) noexcept = default;
 
-std::vector<double> RepeatedSolver::solve(const MnaSystem<double>& system)
+namespace {
+
+// every row scaled by a power of two to a largest stamp between 1/2 and 1,
+// so that partial pivoting weighs a node's conductances and a source's unit
+// entries alike; a supply node held to ground only by leakage would
+// otherwise take a node's pivot and leave a false near-zero one behind
+MnaSystem<double> equilibrated(const MnaSystem<double>& system)
 {
-    if (system.size() == 0)
+    std::vector<double> scales(static_cast<size_t>(system.size()), 0.0);
+    for (const auto& entry : system.entries()) {
+        double& largest = scales[static_cast<size_t>(entry.row)];
+        largest = std::max(largest, std::abs(entry.value));
+    }
+    for (double& scale : scales) {
+        int exponent = 0;
+        std::frexp(scale, &exponent);
+        scale = scale > 0 && std::isfinite(scale) ? std::ldexp(1.0, -exponent) : 1.0;
+    }
+
+    MnaSystem<double> scaled(system.size());
+    for (const auto& entry : system.entries())
+        scaled.add(entry.row, entry.column, entry.value * scales[static_cast<size_t>(entry.row)]);
+    for (int row = 0; row < system.size(); ++row)
+        scaled.add_rhs(row, system.rhs()[static_cast<size_t>(row)] * scales[static_cast<size_t>(row)]);
+    return scaled;
+}
+
+}
+
+std::vector<double> RepeatedSolver::solve(const MnaSystem<double>& unscaled)
+{
+    if (unscaled.size() == 0)
         return {};
+    MnaSystem<double> system = equilibrated(unscaled);
     std::vector<double> maxima = column_maxima(system);
     bool sparse = solver_ == LinearSolver::sparse || (solver_ == LinearSolver::automatic && system.size() > dense_limit);
     if (!sparse) {

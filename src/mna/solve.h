@@ -43,6 +43,9 @@ MnaSystem<Scalar> assemble_dc(const Circuit& circuit)
             break;
         case ElementKind::diode:
             throw InputError(element.where, "diode " + element.name + " needs Newton iteration; the linear solve takes no diode");
+        case ElementKind::transistor:
+            throw InputError(element.where, "transistor " + element.name +
+                                                " needs Newton iteration; the linear solve takes no transistor");
         case ElementKind::current_source:
             stamp_current_source(system, p, q, to_scalar<Scalar>(element.value));
             break;

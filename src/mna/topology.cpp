@@ -97,6 +97,8 @@ DcRole dc_role(ElementKind kind)
     case ElementKind::resistor:
     case ElementKind::diode:
         return DcRole::path;
+    case ElementKind::transistor:
+        return transistor_channel;
     case ElementKind::voltage_source:
         return DcRole::source;
     case ElementKind::capacitor:
@@ -130,6 +132,14 @@ std::vector<TopologyBranch> topology_branches(const Circuit& circuit)
         bool own_pair = (element.c == element.p && element.d == element.q) || (element.c == element.q && element.d == element.p);
         if (element.kind == ElementKind::vccs && own_pair)
             role = DcRole::path;
+        // a transistor's channel and junctions conduct, its gate does not
+        if (element.kind == ElementKind::transistor) {
+            branches.push_back({element.name, element.p, element.c, transistor_channel});
+            branches.push_back({element.name, element.d, element.p, transistor_junction});
+            branches.push_back({element.name, element.d, element.c, transistor_junction});
+            branches.push_back({element.name, element.q, element.c, transistor_gate});
+            continue;
+        }
         branches.push_back({element.name, element.p, element.q, role});
         // the controlling terminals of a vccs draw no current, as a gate
         if (element.kind == ElementKind::vccs)

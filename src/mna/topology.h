@@ -18,7 +18,8 @@ struct TopologyBranch {
     DcRole role;
 };
 
-// roles of the device terminals that the table transistors will add
+// roles of a table transistor's branches: drain-source channel, body-drain
+// and body-source junctions, and gate-source
 constexpr DcRole transistor_channel = DcRole::path;
 constexpr DcRole transistor_junction = DcRole::path;
 constexpr DcRole transistor_gate = DcRole::no_path;

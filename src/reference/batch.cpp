@@ -75,12 +75,20 @@ void require_clean(const mna::Circuit& circuit)
         throw mna::TopologyError(std::move(findings));
 }
 
+}
+
+// one thread, and the compatibility mode the kit's ngspice set-up and signoff
+// choose, because it changes how some instance parameters reach the models
+const char* const spice_init = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+
+namespace {
+
 // deck.sp in a fresh folder, run to the end; a failed start or exit is an error
 void run_in_folder(const std::string& deck_text, const std::filesystem::path& run_folder)
 {
     std::filesystem::remove_all(run_folder);
     std::filesystem::create_directories(run_folder);
-    write_file(run_folder / ".spiceinit", "set num_threads=1\n");
+    write_file(run_folder / ".spiceinit", spice_init);
     write_file(run_folder / "deck.sp", deck_text);
 
     int status = run_ngspice(run_folder);
@@ -108,6 +116,36 @@ OperatingPoint run_operating_point(const mna::Circuit& circuit, const std::files
     if (!std::filesystem::exists(run_folder / "op.raw"))
         throw std::runtime_error("ngspice wrote no operating point in " + run_folder.string() + ":\n" + tail(log, 12));
     return read_ascii_raw(run_folder / "op.raw");
+}
+
+std::filesystem::path run_batch(const std::string& deck_text, const std::filesystem::path& run_folder)
+{
+    std::filesystem::remove_all(run_folder);
+    std::filesystem::create_directories(run_folder);
+    write_file(run_folder / ".spiceinit", spice_init);
+    write_file(run_folder / "deck.sp", deck_text);
+
+    std::filesystem::path log = run_folder / "ngspice.log";
+    int status = run_ngspice(run_folder);
+    if (status == 127)
+        throw std::runtime_error(log.string() + ": ngspice is not on PATH");
+    if (status != 0)
+        throw std::runtime_error(log.string() + ": ngspice exited with status " + std::to_string(status) + ":\n" +
+                                 tail(log, 12));
+
+    // ngspice exits with status 0 after most failures, its messages in the log
+    std::ifstream in(log);
+    if (!in)
+        throw std::runtime_error(log.string() + ": cannot read the log");
+    int line_number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++line_number;
+        std::string text = lowercase(line);
+        for (const char* sign : {"error", "fatal", "abort", "no such", "not available"})
+            if (text.find(sign) != std::string::npos)
+                throw std::runtime_error(log.string() + ":" + std::to_string(line_number) + ": " + line);
+    }
+    return log;
 }
 
 OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file)

@@ -10,6 +10,9 @@
 
 namespace windowfit::reference {
 
+// the .spiceinit of every run folder
+extern const char* const spice_init;
+
 struct OperatingPoint {
     // ngspice's own names: v(node) and i(vname)
     std::map<std::string, double> values;
@@ -18,6 +21,11 @@ struct OperatingPoint {
 // one batch ngspice run on one thread in its own folder; the circuit is
 // linted first and a circuit with a topology finding is never sent
 OperatingPoint run_operating_point(const mna::Circuit& circuit, const std::filesystem::path& run_folder);
+
+// one batch ngspice run of deck_text on one thread in run_folder, which is
+// emptied first; returns the log. A missing ngspice, a non-zero exit or an
+// error line in the log is an error naming the log
+std::filesystem::path run_batch(const std::string& deck_text, const std::filesystem::path& run_folder);
 
 // ngspice's ascii raw file of an operating point
 OperatingPoint read_ascii_raw(const std::filesystem::path& raw_file);

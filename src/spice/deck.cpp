@@ -20,6 +20,7 @@ char letter_of(mna::ElementKind kind)
     case mna::ElementKind::current_source: return 'i';
     case mna::ElementKind::vccs: return 'g';
     case mna::ElementKind::diode: return 'd';
+    case mna::ElementKind::transistor: return 'x';
     }
     throw std::invalid_argument("unknown element kind");
 }
@@ -66,6 +67,30 @@ std::string model_field(const mna::DiodeModel& model)
     return model.name;
 }
 
+// the reader splits parameters at '=' as well as at blanks
+std::string word_field(const std::string& word, const std::string& what)
+{
+    if (!writable(word) || word.find_first_of("=,") != std::string::npos)
+        throw std::invalid_argument(what + ": '" + word + "' cannot be written to a deck");
+    return word;
+}
+
+// x card on the kit family: drain gate source body, the parameters, then the
+// multiplier; ngspice takes the dots of flattened names in instance and node
+// names as they are
+std::string transistor_card(const mna::Circuit& circuit, const mna::Element& element, const std::string& name)
+{
+    const mna::Transistor& transistor = circuit.transistors.at(static_cast<size_t>(element.model));
+    std::string what = "transistor " + element.name;
+    std::string card = name;
+    for (int node : {element.p, element.q, element.c, element.d})
+        card += " " + node_field(circuit, element, node);
+    card += " " + word_field(transistor.family, what);
+    for (const auto& [parameter, value] : transistor.parameters)
+        card += " " + word_field(parameter, what) + "=" + number_field(value, what + " " + parameter);
+    return card + " m=" + number_field(transistor.multiplier, what + " multiplier");
+}
+
 std::string waveform_field(const mna::Waveform& waveform, const mna::Element& element)
 {
     std::string field = waveform.shape == mna::Waveform::Shape::pulse ? "pulse(" : "pwl(";
@@ -88,6 +113,16 @@ std::string write_deck(const mna::Circuit& circuit, const std::string& analysis_
     // element cards
     for (const mna::Element& element : circuit.elements()) {
         char letter = letter_of(element.kind);
+
+        // an m card of the reader becomes an x card, since the kit families
+        // are subcircuits that ngspice takes only on x cards
+        if (element.kind == mna::ElementKind::transistor) {
+            if (!writable(element.name))
+                throw std::invalid_argument("element name '" + element.name + "' cannot be written to a deck");
+            bool x_name = std::tolower(static_cast<unsigned char>(element.name[0])) == 'x';
+            deck += transistor_card(circuit, element, x_name ? element.name : "x" + element.name) + "\n";
+            continue;
+        }
         if (!writable(element.name) ||
             std::tolower(static_cast<unsigned char>(element.name[0])) != letter) {
             throw std::invalid_argument("element name '" + element.name + "' must start with '" +

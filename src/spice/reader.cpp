@@ -1,5 +1,6 @@
 #include "spice/reader.h"
 
+#include "spice/netlist.h"
 #include "spice/number.h"
 
 #include <cctype>
@@ -17,11 +18,6 @@ namespace windowfit::spice {
 
 namespace {
 
-struct Card {
-    int line = 0;
-    std::vector<std::string> fields;
-};
-
 struct Shape {
     mna::ElementKind kind;
     const char* noun;
@@ -33,25 +29,23 @@ struct Shape {
 struct NamedCondition {
     InitialCondition condition;
     std::string node;
+    std::string file;
 };
 
 struct NamedMeasurement {
     Measurement measurement;
     std::string trigger_node;
     std::string target_node;
+    std::string file;
 };
 
 struct Pending {
     std::vector<NamedCondition> conditions;
     std::vector<NamedMeasurement> measurements;
-    std::map<std::string, int> measurement_lines;
-    std::map<std::string, int> option_lines;
+    std::map<std::string, mna::SourceLocation> measurement_places;
+    std::map<std::string, mna::SourceLocation> option_places;
+    std::optional<mna::Rational> scale;
 };
-
-bool is_space(char letter)
-{
-    return std::isspace(static_cast<unsigned char>(letter)) != 0;
-}
 
 bool starts_with_letter(const std::string& token)
 {
@@ -66,61 +60,6 @@ bool is_word(const std::string& token)
 std::string shown(const std::string& token)
 {
     return token.empty() ? "the end of the card" : token;
-}
-
-std::string lowercase(std::string text)
-{
-    for (char& letter : text)
-        letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
-    return text;
-}
-
-std::string trim(const std::string& text)
-{
-    size_t first = 0;
-    while (first < text.size() && is_space(text[first]))
-        ++first;
-    size_t last = text.size();
-    while (last > first && is_space(text[last - 1]))
-        --last;
-    return text.substr(first, last - first);
-}
-
-// ngspice's inline comments: ';' anywhere, '$' and '//' after a blank
-std::string strip_inline_comment(const std::string& line)
-{
-    for (size_t i = 0; i < line.size(); ++i) {
-        if (line[i] == ';')
-            return line.substr(0, i);
-        bool blank_before = i == 0 || is_space(line[i - 1]);
-        if (blank_before && (line[i] == '$' || line.compare(i, 2, "//") == 0))
-            return line.substr(0, i);
-    }
-    return line;
-}
-
-std::vector<std::string> split_fields(const std::string& text)
-{
-    std::vector<std::string> fields;
-    std::istringstream stream(text);
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
-std::vector<std::string> split_lines(const std::string& text)
-{
-    std::vector<std::string> lines;
-    size_t start = 0;
-    while (start <= text.size()) {
-        size_t end = text.find_first_of("\r\n", start);
-        if (end == std::string::npos)
-            end = text.size();
-        lines.push_back(text.substr(start, end - start));
-        start = end + (text.compare(end, 2, "\r\n") == 0 ? 2 : 1);
-    }
-    return lines;
 }
 
 // fields from first on, with '(', ')' and '=' as tokens of their own and
@@ -179,50 +118,29 @@ private:
     throw mna::InputError(mna::SourceLocation{file_label, line}, message);
 }
 
-double read_double(const std::string& token, const std::string& file_label, int line, const std::string& what)
+mna::Rational read_exact(const std::string& token, const std::string& file_label, int line, const std::string& what)
 {
     if (token.empty())
         fail(file_label, line, what + ": missing number");
-    mna::Rational exact;
     try {
-        exact = parse_number(token);
+        return parse_number(token);
     } catch (const std::invalid_argument&) {
         fail(file_label, line, what + ": bad number " + token);
     }
+}
+
+double fitted(const mna::Rational& exact, const std::string& token, const std::string& file_label, int line,
+              const std::string& what)
+{
     double value = exact.convert_to<double>();
     if (!std::isfinite(value))
         fail(file_label, line, what + ": " + token + " does not fit a double");
     return value;
 }
 
-// cards up to .end, continuations joined onto the card they extend
-std::vector<Card> collect_cards(const std::vector<std::string>& lines, const std::string& file_label)
+double read_double(const std::string& token, const std::string& file_label, int line, const std::string& what)
 {
-    std::vector<Card> cards;
-    for (size_t i = 1; i < lines.size(); ++i) {
-        int number = static_cast<int>(i) + 1;
-        std::string line = trim(lines[i]);
-        if (line.empty() || line[0] == '*')
-            continue;
-
-        line = trim(lowercase(strip_inline_comment(line)));
-        if (line.empty())
-            continue;
-
-        if (line[0] == '+') {
-            if (cards.empty())
-                fail(file_label, number, "continuation line without a card to continue");
-            for (std::string& field : split_fields(line.substr(1)))
-                cards.back().fields.push_back(std::move(field));
-            continue;
-        }
-
-        Card card{number, split_fields(line)};
-        if (card.fields.front() == ".end")
-            break;
-        cards.push_back(std::move(card));
-    }
-    return cards;
+    return fitted(read_exact(token, file_label, line, what), token, file_label, line, what);
 }
 
 const Shape* shape_of(char letter)
@@ -255,39 +173,40 @@ void read_model(const Card& card, const std::string& file_label, mna::Circuit& c
     std::string name = tokens.take();
     std::string type = tokens.take();
     if (!is_word(name) || !is_word(type))
-        fail(file_label, card.line, ".model: expected .model name d (is=value n=value)");
+        fail(file_label, card.where.line, ".model: expected .model name d (is=value n=value)");
     std::string what = "model " + name;
     if (type != "d")
-        fail(file_label, card.line, what + ": type " + type + " is not supported, only diode models (d)");
+        fail(file_label, card.where.line, what + ": type " + type + " is not supported, only diode models (d)");
     auto earlier = models.find(name);
     if (earlier != models.end()) {
-        int first = circuit.diode_models[static_cast<size_t>(earlier->second)].where.line;
-        fail(file_label, card.line, "duplicate model name " + name + ", first defined on line " + std::to_string(first));
+        const mna::SourceLocation& first = circuit.diode_models[static_cast<size_t>(earlier->second)].where;
+        fail(file_label, card.where.line, "duplicate model name " + name + ", first defined on " +
+                                              line_of(first, card.where));
     }
 
     mna::DiodeModel model;
     model.name = name;
-    model.where = mna::SourceLocation{file_label, card.line};
+    model.where = mna::SourceLocation{file_label, card.where.line};
     bool open = tokens.skip("(");
     std::set<std::string> given;
     while (!tokens.done() && tokens.peek() != ")") {
         std::string parameter = tokens.take();
         if (!is_word(parameter) || !tokens.skip("="))
-            fail(file_label, card.line, what + ": expected parameter=value, found " + parameter);
+            fail(file_label, card.where.line, what + ": expected parameter=value, found " + parameter);
         if (parameter != "is" && parameter != "n")
-            fail(file_label, card.line, what + ": unsupported parameter " + parameter + ", only is and n are read");
+            fail(file_label, card.where.line, what + ": unsupported parameter " + parameter + ", only is and n are read");
         if (!given.insert(parameter).second)
-            fail(file_label, card.line, what + ": parameter " + parameter + " given twice");
+            fail(file_label, card.where.line, what + ": parameter " + parameter + " given twice");
         std::string token = tokens.take();
-        double value = read_double(token, file_label, card.line, what + " " + parameter);
+        double value = read_double(token, file_label, card.where.line, what + " " + parameter);
         if (!(value > 0))
-            fail(file_label, card.line, what + ": " + parameter + " must be positive, found " + token);
+            fail(file_label, card.where.line, what + ": " + parameter + " must be positive, found " + token);
         (parameter == "is" ? model.saturation_current : model.emission) = value;
     }
     if (open && !tokens.skip(")"))
-        fail(file_label, card.line, what + ": missing ')'");
+        fail(file_label, card.where.line, what + ": missing ')'");
     if (!tokens.done())
-        fail(file_label, card.line, what + ": unexpected " + tokens.peek());
+        fail(file_label, card.where.line, what + ": unexpected " + tokens.peek());
 
     models[name] = static_cast<int>(circuit.diode_models.size());
     circuit.diode_models.push_back(model);
@@ -337,33 +256,33 @@ void read_waveform(Cursor& rest, const Card& card, const std::string& file_label
     std::string function = rest.take();
     if (function != "pulse" && function != "pwl") {
         if (starts_with_letter(function))
-            fail(file_label, card.line, what + ": unsupported source function " + function + ", only dc, pulse and pwl are read");
-        fail(file_label, card.line, what + ": unexpected " + function + " after the value");
+            fail(file_label, card.where.line, what + ": unsupported source function " + function + ", only dc, pulse and pwl are read");
+        fail(file_label, card.where.line, what + ": unexpected " + function + " after the value");
     }
 
     bool open = rest.skip("(");
     std::vector<std::string> tokens;
     while (!rest.done() && rest.peek() != ")") {
         if (rest.peek(1) == "=")
-            fail(file_label, card.line, what + ": " + function + " option " + rest.peek() + "= is not supported");
+            fail(file_label, card.where.line, what + ": " + function + " option " + rest.peek() + "= is not supported");
         tokens.push_back(rest.take());
     }
     if (open && !rest.skip(")"))
-        fail(file_label, card.line, what + ": " + function + "( has no closing ')'");
+        fail(file_label, card.where.line, what + ": " + function + "( has no closing ')'");
     if (rest.peek(1) == "=")
-        fail(file_label, card.line, what + ": " + function + " option " + rest.peek() + "= is not supported");
+        fail(file_label, card.where.line, what + ": " + function + " option " + rest.peek() + "= is not supported");
     if (!rest.done())
-        fail(file_label, card.line, what + ": unexpected " + rest.peek() + " after " + function);
+        fail(file_label, card.where.line, what + ": unexpected " + rest.peek() + " after " + function);
 
     std::vector<double> numbers;
     for (const std::string& token : tokens)
-        numbers.push_back(read_double(token, file_label, card.line, what + " " + function));
+        numbers.push_back(read_double(token, file_label, card.where.line, what + " " + function));
     mna::Waveform waveform;
     if (function == "pulse") {
-        check_pulse(tokens, numbers, file_label, card.line, what);
+        check_pulse(tokens, numbers, file_label, card.where.line, what);
         waveform.shape = mna::Waveform::Shape::pulse;
     } else {
-        check_pwl(tokens, numbers, file_label, card.line, what);
+        check_pwl(tokens, numbers, file_label, card.where.line, what);
         waveform.shape = mna::Waveform::Shape::pwl;
     }
     waveform.parameters = numbers;
@@ -376,17 +295,17 @@ void read_source(const Card& card, const std::string& file_label, const Shape& s
 {
     Cursor rest(tokenize(card.fields, 1 + shape.nodes));
     if (card.fields.size() < 1 + shape.nodes || rest.done()) {
-        fail(file_label, card.line, what + ": expected " + shape.usage + ", found " +
-                                        std::to_string(card.fields.size()) + " fields");
+        fail(file_label, card.where.line, what + ": expected " + shape.usage + ", found " +
+                                              std::to_string(card.fields.size()) + " fields");
     }
 
     // dc value
     std::string value;
     if (rest.skip("dc")) {
         if (rest.done())
-            fail(file_label, card.line, what + ": missing value after dc");
+            fail(file_label, card.where.line, what + ": missing value after dc");
         if (starts_with_letter(rest.peek()) || !is_word(rest.peek()))
-            fail(file_label, card.line, what + ": missing value after dc, found " + rest.peek());
+            fail(file_label, card.where.line, what + ": missing value after dc, found " + rest.peek());
         value = rest.take();
     } else if (is_word(rest.peek()) && !starts_with_letter(rest.peek())) {
         value = rest.take();
@@ -395,7 +314,7 @@ void read_source(const Card& card, const std::string& file_label, const Shape& s
         try {
             element.value = parse_number(value);
         } catch (const std::invalid_argument&) {
-            fail(file_label, card.line, what + ": bad value " + value);
+            fail(file_label, card.where.line, what + ": bad value " + value);
         }
     }
 
@@ -407,59 +326,97 @@ void read_value(const Card& card, const std::string& file_label, const Shape& sh
                 mna::Element& element)
 {
     if (card.fields.size() != 2 + shape.nodes) {
-        fail(file_label, card.line, what + ": expected " + shape.usage + ", found " +
-                                        std::to_string(card.fields.size()) + " fields");
+        fail(file_label, card.where.line, what + ": expected " + shape.usage + ", found " +
+                                              std::to_string(card.fields.size()) + " fields");
     }
     const std::string& value = card.fields.back();
     try {
         element.value = parse_number(value);
     } catch (const std::invalid_argument&) {
-        fail(file_label, card.line, what + ": bad value " + value);
+        fail(file_label, card.where.line, what + ": bad value " + value);
     }
     if (shape.kind == mna::ElementKind::resistor && element.value == 0)
-        fail(file_label, card.line, what + ": zero resistance");
+        fail(file_label, card.where.line, what + ": zero resistance");
 }
 
 void read_diode_model(const Card& card, const std::string& file_label, const Shape& shape, const std::string& what,
                       mna::Element& element, const std::map<std::string, int>& models)
 {
     if (card.fields.size() > 2 + shape.nodes) {
-        fail(file_label, card.line, what + ": " + card.fields[2 + shape.nodes] + " is not supported, expected " +
-                                        shape.usage);
+        fail(file_label, card.where.line, what + ": " + card.fields[2 + shape.nodes] + " is not supported, expected " +
+                                              shape.usage);
     }
     if (card.fields.size() < 2 + shape.nodes) {
-        fail(file_label, card.line, what + ": expected " + shape.usage + ", found " +
-                                        std::to_string(card.fields.size()) + " fields");
+        fail(file_label, card.where.line, what + ": expected " + shape.usage + ", found " +
+                                              std::to_string(card.fields.size()) + " fields");
     }
     const std::string& model = card.fields.back();
     auto found = models.find(model);
     if (found == models.end())
-        fail(file_label, card.line, what + ": model " + model + " is not defined by a .model card");
+        fail(file_label, card.where.line, what + ": model " + model + " is not defined by a .model card");
     element.model = found->second;
 }
 
-mna::Element read_element(const Card& card, const std::string& file_label, mna::Circuit& circuit,
-                          const std::map<std::string, int>& models)
+// an instance being expanded: the prefix of its element and node names, its
+// ports bound to the nodes the X card gives, and the subcircuits open around it
+struct Scope {
+    std::string prefix;
+    std::map<std::string, int> ports;
+    std::vector<std::string> open;
+};
+
+struct Build {
+    const Netlist& netlist;
+    Deck& deck;
+    const std::map<std::string, int>& models;
+    const Pending& pending;
+    std::map<std::string, mna::SourceLocation> names;
+};
+
+void check_name(const Card& card, const std::string& what)
 {
-    const std::string& name = card.fields.front();
-    const Shape* shape = shape_of(name[0]);
+    if (rewritten_by_ngspice(card.fields.front()))
+        fail(card.where.file, card.where.line, what + ": the name holds '(', ')' or '#' before a letter, which ngspice "
+                                                   "rewrites");
+}
+
+// 0 and gnd stay ground inside a subcircuit, as in ngspice
+int card_node(const Card& card, const std::string& what, const std::string& node, const Scope& scope,
+              mna::Circuit& circuit)
+{
+    if (rewritten_by_ngspice(node)) {
+        fail(card.where.file, card.where.line, what + ": node name " + node +
+                                                   " holds '(', ')' or '#' before a letter, which ngspice rewrites");
+    }
+    if (node == "0" || node == "gnd")
+        return 0;
+    auto port = scope.ports.find(node);
+    if (port != scope.ports.end())
+        return port->second;
+    return circuit.node(scope.prefix + node);
+}
+
+mna::Element read_element(const Card& card, const std::string& name, const Scope& scope, Build& build)
+{
+    const std::string& file_label = card.where.file;
+    mna::Circuit& circuit = build.deck.circuit;
+    const Shape* shape = shape_of(card.fields.front()[0]);
     if (shape == nullptr)
-        fail(file_label, card.line, "unknown element " + name);
+        fail(file_label, card.where.line, "unknown element " + name);
     std::string what = std::string(shape->noun) + " " + name;
-    if (rewritten_by_ngspice(name))
-        fail(file_label, card.line, what + ": the name holds '(', ')' or '#', which ngspice rewrites");
+    check_name(card, what);
 
     mna::Element element;
     element.kind = shape->kind;
     element.name = name;
-    element.where = mna::SourceLocation{file_label, card.line};
+    element.where = card.where;
     switch (shape->kind) {
     case mna::ElementKind::voltage_source:
     case mna::ElementKind::current_source:
         read_source(card, file_label, *shape, what, element, circuit);
         break;
     case mna::ElementKind::diode:
-        read_diode_model(card, file_label, *shape, what, element, models);
+        read_diode_model(card, file_label, *shape, what, element, build.models);
         break;
     default:
         read_value(card, file_label, *shape, what, element);
@@ -468,13 +425,179 @@ mna::Element read_element(const Card& card, const std::string& file_label, mna::
 
     // nodes in card order: p, q, then c, d for a vccs
     int* slots[] = {&element.p, &element.q, &element.c, &element.d};
-    for (size_t i = 0; i < shape->nodes; ++i) {
-        const std::string& node = card.fields[1 + i];
-        if (rewritten_by_ngspice(node))
-            fail(file_label, card.line, what + ": node name " + node + " holds '(', ')' or '#', which ngspice rewrites");
-        *slots[i] = circuit.node(node);
-    }
+    for (size_t i = 0; i < shape->nodes; ++i)
+        *slots[i] = card_node(card, what, card.fields[1 + i], scope, circuit);
     return element;
+}
+
+// transistors
+
+// how often ngspice's .option scale multiplies an M card parameter
+int scale_power(const std::string& parameter)
+{
+    if (parameter == "w" || parameter == "l" || parameter == "pd" || parameter == "ps")
+        return 1;
+    if (parameter == "ad" || parameter == "as")
+        return 2;
+    return 0;
+}
+
+// nodes drain, gate, source, body; parameters from field first_parameter on
+void add_transistor(const Card& card, const std::string& name, const std::vector<std::string>& nodes,
+                    const std::string& family, size_t first_parameter, bool scaled, const Scope& scope, Build& build)
+{
+    const std::string& file_label = card.where.file;
+    int line = card.where.line;
+    std::string what = "transistor " + name;
+    mna::Circuit& circuit = build.deck.circuit;
+
+    mna::Transistor transistor;
+    transistor.family = family;
+    transistor.polarity = fet_polarity(family);
+    std::map<std::string, double> parameters;
+    std::set<std::string> given;
+    Cursor tokens(tokenize(card.fields, first_parameter));
+    while (!tokens.done()) {
+        std::string parameter = tokens.take();
+        if (!is_word(parameter) || !tokens.skip("="))
+            fail(file_label, line, what + ": expected name=value, found " + parameter);
+        if (!given.insert(parameter).second)
+            fail(file_label, line, what + ": parameter " + parameter + " given twice");
+        std::string token = tokens.take();
+        mna::Rational exact = read_exact(token, file_label, line, what + " " + parameter);
+        if (scaled && build.pending.scale) {
+            for (int power = scale_power(parameter); power > 0; --power)
+                exact *= *build.pending.scale;
+        }
+        double value = fitted(exact, token, file_label, line, what + " " + parameter);
+        // only m multiplies: the kit's subcircuits use mult in their mismatch
+        // term alone, so ngspice gives mult=2 the current of mult=1
+        if (parameter == "m") {
+            if (!(value > 0))
+                fail(file_label, line, what + ": " + parameter + " must be positive, found " + token);
+            transistor.multiplier *= value;
+        } else {
+            parameters[parameter] = value;
+        }
+    }
+    transistor.parameters.assign(parameters.begin(), parameters.end());
+
+    mna::Element element;
+    element.kind = mna::ElementKind::transistor;
+    element.name = name;
+    element.where = card.where;
+    element.p = card_node(card, what, nodes[0], scope, circuit);
+    element.q = card_node(card, what, nodes[1], scope, circuit);
+    element.c = card_node(card, what, nodes[2], scope, circuit);
+    element.d = card_node(card, what, nodes[3], scope, circuit);
+    element.model = static_cast<int>(circuit.transistors.size());
+    circuit.transistors.push_back(std::move(transistor));
+    circuit.add(element);
+}
+
+void read_mosfet(const Card& card, const std::string& name, const Scope& scope, Build& build)
+{
+    std::string what = "transistor " + name;
+    check_name(card, what);
+    const std::vector<std::string>& fields = card.fields;
+    if (fields.size() < 6 || fields[5].find('=') != std::string::npos) {
+        fail(card.where.file, card.where.line, what + ": expected mname drain gate source body model [name=value ...]");
+    }
+    const std::string& model = fields[5];
+    if (fet_polarity(model) == 0) {
+        fail(card.where.file, card.where.line, what + ": model " + model +
+                                                   " is not a sky130_fd_pr__ nfet or pfet family");
+    }
+    std::vector<std::string> nodes(fields.begin() + 1, fields.begin() + 5);
+    add_transistor(card, name, nodes, model, 6, true, scope, build);
+}
+
+void add_card(const Card& card, const Scope& scope, Build& build);
+
+// an X card: a defined subcircuit is expanded in place, an undefined kit
+// fet family is a table transistor
+void read_instance(const Card& card, const std::string& name, const Scope& scope, Build& build)
+{
+    const std::string& file_label = card.where.file;
+    int line = card.where.line;
+    std::string what = "instance " + name;
+    check_name(card, what);
+
+    const std::vector<std::string>& fields = card.fields;
+    size_t first_parameter = fields.size();
+    for (size_t i = 1; i < fields.size(); ++i) {
+        if (fields[i].find('=') != std::string::npos) {
+            first_parameter = fields[i][0] == '=' ? i - 1 : i;
+            break;
+        }
+    }
+    if (first_parameter < 2)
+        fail(file_label, line, what + ": expected xname nodes ... subcircuit [name=value ...]");
+    const std::string& target = fields[first_parameter - 1];
+    std::vector<std::string> nodes(fields.begin() + 1, fields.begin() + static_cast<long>(first_parameter) - 1);
+
+    auto found = build.netlist.subcircuits.find(target);
+    if (found == build.netlist.subcircuits.end()) {
+        if (fet_polarity(target) == 0)
+            fail(file_label, line, what + ": subcircuit " + target + " is not defined");
+        if (nodes.size() != 4) {
+            fail(file_label, line, "transistor " + name + ": expected 4 nodes (drain gate source body) before " +
+                                       target + ", found " + std::to_string(nodes.size()));
+        }
+        add_transistor(card, name, nodes, target, first_parameter, false, scope, build);
+        return;
+    }
+
+    const Subcircuit& definition = found->second;
+    if (first_parameter < fields.size())
+        fail(file_label, line, what + ": subcircuit parameters are not supported");
+    if (nodes.size() != definition.ports.size()) {
+        fail(file_label, line, what + ": subcircuit " + target + " has " + std::to_string(definition.ports.size()) +
+                                   " ports, the card gives " + std::to_string(nodes.size()) + " nodes");
+    }
+    for (const std::string& open : scope.open) {
+        if (open == target)
+            fail(file_label, line, what + ": subcircuit " + target + " instantiates itself");
+    }
+
+    Scope inner{name + ".", {}, scope.open};
+    inner.open.push_back(target);
+    for (size_t i = 0; i < nodes.size(); ++i) {
+        const std::string& port = definition.ports[i];
+        int node = card_node(card, what, nodes[i], scope, build.deck.circuit);
+        // ngspice keeps such a port ground inside and drops the connection
+        if ((port == "0" || port == "gnd") && node != 0) {
+            fail(file_label, line, what + ": port " + port + " of " + target +
+                                       " is ground inside it, but the card connects it to " + nodes[i]);
+        }
+        inner.ports[port] = node;
+    }
+    for (const Card& body : definition.cards)
+        add_card(body, inner, build);
+}
+
+void add_card(const Card& card, const Scope& scope, Build& build)
+{
+    const std::string& local = card.fields.front();
+    if (local[0] == '.') {
+        fail(card.where.file, card.where.line, "control card " + local + " inside .subckt " + scope.open.back() +
+                                                   " is not supported");
+    }
+
+    std::string name = scope.prefix + local;
+    auto earlier = build.names.find(name);
+    if (earlier != build.names.end()) {
+        fail(card.where.file, card.where.line, "duplicate element name " + name + ", first defined on " +
+                                                   line_of(earlier->second, card.where));
+    }
+    build.names.emplace(name, card.where);
+
+    if (local[0] == 'x')
+        read_instance(card, name, scope, build);
+    else if (local[0] == 'm')
+        read_mosfet(card, name, scope, build);
+    else
+        build.deck.circuit.add(read_element(card, name, scope, build));
 }
 
 // analysis cards
@@ -482,19 +605,19 @@ mna::Element read_element(const Card& card, const std::string& file_label, mna::
 void read_tran(const Card& card, const std::string& file_label, Deck& deck)
 {
     if (deck.tran)
-        fail(file_label, card.line, "second .tran, the first is on line " + std::to_string(deck.tran->line));
+        fail(file_label, card.where.line, "second .tran, the first is on line " + std::to_string(deck.tran->line));
     const std::string usage = ".tran tstep tstop [tstart [tmax]]";
     std::vector<double> values;
     for (size_t i = 1; i < card.fields.size(); ++i) {
         const std::string& field = card.fields[i];
         if (field == "uic")
-            fail(file_label, card.line, ".tran: uic is not supported");
+            fail(file_label, card.where.line, ".tran: uic is not supported");
         if (i > 4)
-            fail(file_label, card.line, ".tran: unexpected " + field + ", expected " + usage);
-        values.push_back(read_double(field, file_label, card.line, ".tran"));
+            fail(file_label, card.where.line, ".tran: unexpected " + field + ", expected " + usage);
+        values.push_back(read_double(field, file_label, card.where.line, ".tran"));
     }
     if (values.size() < 2)
-        fail(file_label, card.line, ".tran: expected " + usage);
+        fail(file_label, card.where.line, ".tran: expected " + usage);
 
     TranCard tran;
     tran.step = values[0];
@@ -502,15 +625,15 @@ void read_tran(const Card& card, const std::string& file_label, Deck& deck)
     tran.start = values.size() > 2 ? values[2] : 0;
     if (values.size() > 3)
         tran.max_step = values[3];
-    tran.line = card.line;
+    tran.line = card.where.line;
     if (!(tran.step > 0))
-        fail(file_label, card.line, ".tran: tstep must be positive, found " + card.fields[1]);
+        fail(file_label, card.where.line, ".tran: tstep must be positive, found " + card.fields[1]);
     if (!(tran.stop > 0))
-        fail(file_label, card.line, ".tran: tstop must be positive, found " + card.fields[2]);
+        fail(file_label, card.where.line, ".tran: tstop must be positive, found " + card.fields[2]);
     if (tran.start < 0 || !(tran.start < tran.stop))
-        fail(file_label, card.line, ".tran: tstart must lie in [0, tstop), found " + card.fields[3]);
+        fail(file_label, card.where.line, ".tran: tstart must lie in [0, tstop), found " + card.fields[3]);
     if (tran.max_step && !(*tran.max_step > 0))
-        fail(file_label, card.line, ".tran: tmax must be positive, found " + card.fields[4]);
+        fail(file_label, card.where.line, ".tran: tmax must be positive, found " + card.fields[4]);
     deck.tran = tran;
 }
 
@@ -528,14 +651,14 @@ void read_initial_conditions(const Card& card, const std::string& file_label, Pe
 {
     Cursor tokens(tokenize(card.fields, 1));
     if (tokens.done())
-        fail(file_label, card.line, ".ic: expected v(node)=value ...");
+        fail(file_label, card.where.line, ".ic: expected v(node)=value ...");
     while (!tokens.done()) {
-        std::string node = read_probe(tokens, file_label, card.line, ".ic");
+        std::string node = read_probe(tokens, file_label, card.where.line, ".ic");
         std::string what = ".ic v(" + node + ")";
         if (!tokens.skip("="))
-            fail(file_label, card.line, what + ": expected =value, found " + shown(tokens.peek()));
-        double voltage = read_double(tokens.take(), file_label, card.line, what);
-        pending.conditions.push_back(NamedCondition{InitialCondition{0, voltage, card.line}, node});
+            fail(file_label, card.where.line, what + ": expected =value, found " + shown(tokens.peek()));
+        double voltage = read_double(tokens.take(), file_label, card.where.line, what);
+        pending.conditions.push_back(NamedCondition{InitialCondition{0, voltage, card.where.line}, node, file_label});
     }
 }
 
@@ -599,36 +722,43 @@ void read_measurement(const Card& card, const std::string& file_label, Pending& 
     Cursor tokens(tokenize(card.fields, 1));
     std::string analysis = tokens.take();
     if (analysis != "tran")
-        fail(file_label, card.line, ".meas: only tran measurements are supported, found " + shown(analysis));
+        fail(file_label, card.where.line, ".meas: only tran measurements are supported, found " + shown(analysis));
     std::string name = tokens.take();
     if (!is_word(name))
-        fail(file_label, card.line, ".meas tran: missing measurement name");
+        fail(file_label, card.where.line, ".meas tran: missing measurement name");
     std::string what = ".meas " + name;
-    auto earlier = pending.measurement_lines.find(name);
-    if (earlier != pending.measurement_lines.end()) {
-        fail(file_label, card.line, "duplicate measurement name " + name + ", first defined on line " +
-                                        std::to_string(earlier->second));
+    auto earlier = pending.measurement_places.find(name);
+    if (earlier != pending.measurement_places.end()) {
+        fail(file_label, card.where.line, "duplicate measurement name " + name + ", first defined on " +
+                                              line_of(earlier->second, card.where));
     }
-    pending.measurement_lines[name] = card.line;
+    pending.measurement_places[name] = card.where;
 
     NamedMeasurement named;
+    named.file = file_label;
     named.measurement.name = name;
-    named.measurement.line = card.line;
+    named.measurement.line = card.where.line;
     std::string form = tokens.take();
     if (form == "trig") {
-        named.trigger_node = read_crossing(tokens, file_label, card.line, what + " trig", false, named.measurement.trigger);
+        named.trigger_node = read_crossing(tokens, file_label, card.where.line, what + " trig", false, named.measurement.trigger);
         if (!tokens.skip("targ"))
-            fail(file_label, card.line, what + ": expected targ, found " + shown(tokens.peek()));
-        named.target_node = read_crossing(tokens, file_label, card.line, what + " targ", false, named.measurement.target);
+            fail(file_label, card.where.line, what + ": expected targ, found " + shown(tokens.peek()));
+        named.target_node = read_crossing(tokens, file_label, card.where.line, what + " targ", false, named.measurement.target);
     } else if (form == "when") {
         named.measurement.when = true;
-        named.trigger_node = read_crossing(tokens, file_label, card.line, what + " when", true, named.measurement.trigger);
+        named.trigger_node = read_crossing(tokens, file_label, card.where.line, what + " when", true, named.measurement.trigger);
     } else {
-        fail(file_label, card.line, what + ": unsupported form " + shown(form) + ", only trig ... targ ... and when are read");
+        fail(file_label, card.where.line, what + ": unsupported form " + shown(form) + ", only trig ... targ ... and when are read");
     }
     if (!tokens.done())
-        fail(file_label, card.line, what + ": unexpected " + tokens.peek());
+        fail(file_label, card.where.line, what + ": unexpected " + tokens.peek());
     pending.measurements.push_back(std::move(named));
+}
+
+bool is_option(const Card& card)
+{
+    const std::string& keyword = card.fields.front();
+    return keyword == ".option" || keyword == ".options" || keyword == ".opt";
 }
 
 void read_options(const Card& card, const std::string& file_label, Options& options, Pending& pending)
@@ -645,40 +775,80 @@ void read_options(const Card& card, const std::string& file_label, Options& opti
             slot = &options.abstol;
         else if (option == "vntol")
             slot = &options.vntol;
+        else if (option == "scale")
+            slot = &options.scale;
         if (slot == nullptr)
-            fail(file_label, card.line, "unsupported option " + option);
+            fail(file_label, card.where.line, "unsupported option " + option);
 
         std::string what = ".option " + option;
         if (!tokens.skip("="))
-            fail(file_label, card.line, what + ": expected =value, found " + shown(tokens.peek()));
-        auto earlier = pending.option_lines.find(option);
-        if (earlier != pending.option_lines.end())
-            fail(file_label, card.line, what + ": set twice, first on line " + std::to_string(earlier->second));
-        pending.option_lines[option] = card.line;
+            fail(file_label, card.where.line, what + ": expected =value, found " + shown(tokens.peek()));
+        auto earlier = pending.option_places.find(option);
+        if (earlier != pending.option_places.end())
+            fail(file_label, card.where.line, what + ": set twice, first on " + line_of(earlier->second, card.where));
+        pending.option_places[option] = card.where;
         std::string token = tokens.take();
-        double value = read_double(token, file_label, card.line, what);
+        mna::Rational exact = read_exact(token, file_label, card.where.line, what);
+        double value = fitted(exact, token, file_label, card.where.line, what);
         if (!(value > 0))
-            fail(file_label, card.line, what + " must be positive, found " + token);
+            fail(file_label, card.where.line, what + " must be positive, found " + token);
         *slot = value;
+        if (option == "scale")
+            pending.scale = exact;
     }
 }
 
-void read_control(const Card& card, const std::string& file_label, Deck& deck, Pending& pending)
+void read_temperature(const Card& card, Deck& deck)
 {
+    const std::string& file_label = card.where.file;
+    if (deck.temperature)
+        fail(file_label, card.where.line, "second .temp, the first is on line " + std::to_string(deck.temperature_line));
+    if (card.fields.size() != 2)
+        fail(file_label, card.where.line, ".temp: expected .temp degrees, found " +
+                                              std::to_string(card.fields.size() - 1) + " values");
+    deck.temperature = read_double(card.fields[1], file_label, card.where.line, ".temp");
+    deck.temperature_line = card.where.line;
+}
+
+void read_library(const Card& card, Deck& deck)
+{
+    std::vector<std::string> words = written_words(card);
+    if (words.size() != 3 || words[1].empty() || words[2].empty()) {
+        fail(card.where.file, card.where.line, ".lib: expected .lib file section, found " +
+                                                   std::to_string(words.size() - 1) + " words");
+    }
+    std::string section = words[2];
+    for (char& letter : section)
+        letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+    deck.libraries.push_back(Library{path_from(card, words[1]), section, card.where.line});
+}
+
+void read_control(const Card& card, Deck& deck, Pending& pending)
+{
+    const std::string& file_label = card.where.file;
     const std::string& keyword = card.fields.front();
+
+    // a deck places these cards by line alone, so they must stand in its own file
+    bool placed_by_line = keyword == ".tran" || keyword == ".ic" || keyword == ".meas" || keyword == ".measure" ||
+                          keyword == ".temp" || keyword == ".lib";
+    if (placed_by_line && file_label != deck.file)
+        fail(file_label, card.where.line, keyword + " in an included file is not supported");
+
     if (keyword == ".op") {
         if (card.fields.size() != 1)
-            fail(file_label, card.line, ".op takes no arguments, found " + card.fields[1]);
+            fail(file_label, card.where.line, ".op takes no arguments, found " + card.fields[1]);
     } else if (keyword == ".tran") {
         read_tran(card, file_label, deck);
     } else if (keyword == ".ic") {
         read_initial_conditions(card, file_label, pending);
     } else if (keyword == ".meas" || keyword == ".measure") {
         read_measurement(card, file_label, pending);
-    } else if (keyword == ".option" || keyword == ".options" || keyword == ".opt") {
-        read_options(card, file_label, deck.options, pending);
-    } else if (keyword != ".model") {
-        fail(file_label, card.line, "unsupported control card " + keyword);
+    } else if (keyword == ".temp") {
+        read_temperature(card, deck);
+    } else if (keyword == ".lib") {
+        read_library(card, deck);
+    } else if (keyword != ".model" && !is_option(card)) {
+        fail(file_label, card.where.line, "unsupported control card " + keyword);
     }
 }
 
@@ -691,29 +861,30 @@ int resolve_node(const mna::Circuit& circuit, const std::string& node, const std
     return index;
 }
 
-void resolve_nodes(Deck& deck, const Pending& pending, const std::string& file_label)
+void resolve_nodes(Deck& deck, const Pending& pending)
 {
-    std::map<int, int> set_on_line;
+    std::map<int, mna::SourceLocation> set_at;
     for (const NamedCondition& named : pending.conditions) {
         InitialCondition condition = named.condition;
-        condition.node = resolve_node(deck.circuit, named.node, file_label, condition.line, ".ic");
+        mna::SourceLocation where{named.file, condition.line};
+        condition.node = resolve_node(deck.circuit, named.node, named.file, condition.line, ".ic");
         if (condition.node == 0)
-            fail(file_label, condition.line, ".ic: v(" + named.node + ") is ground");
-        auto earlier = set_on_line.find(condition.node);
-        if (earlier != set_on_line.end()) {
-            fail(file_label, condition.line, ".ic: v(" + named.node + ") is set twice, first on line " +
-                                                 std::to_string(earlier->second));
+            fail(named.file, condition.line, ".ic: v(" + named.node + ") is ground");
+        auto earlier = set_at.find(condition.node);
+        if (earlier != set_at.end()) {
+            fail(named.file, condition.line, ".ic: v(" + named.node + ") is set twice, first on " +
+                                                 line_of(earlier->second, where));
         }
-        set_on_line[condition.node] = condition.line;
+        set_at[condition.node] = where;
         deck.initial_conditions.push_back(condition);
     }
 
     for (const NamedMeasurement& named : pending.measurements) {
         Measurement measurement = named.measurement;
         std::string what = ".meas " + measurement.name;
-        measurement.trigger.node = resolve_node(deck.circuit, named.trigger_node, file_label, measurement.line, what);
+        measurement.trigger.node = resolve_node(deck.circuit, named.trigger_node, named.file, measurement.line, what);
         if (!measurement.when)
-            measurement.target.node = resolve_node(deck.circuit, named.target_node, file_label, measurement.line, what);
+            measurement.target.node = resolve_node(deck.circuit, named.target_node, named.file, measurement.line, what);
         deck.measurements.push_back(measurement);
     }
 }
@@ -722,7 +893,13 @@ void resolve_nodes(Deck& deck, const Pending& pending, const std::string& file_l
 
 bool rewritten_by_ngspice(const std::string& name)
 {
-    return name.find_first_of("()#") != std::string::npos;
+    if (name.find_first_of("()") != std::string::npos)
+        return true;
+    for (size_t at = name.find('#'); at != std::string::npos; at = name.find('#', at + 1)) {
+        if (at + 1 < name.size() && std::isalpha(static_cast<unsigned char>(name[at + 1])) != 0)
+            return true;
+    }
+    return false;
 }
 
 Deck read_spice(const std::string& path)
@@ -742,41 +919,35 @@ Deck read_spice(const std::string& path)
 
 Deck read_spice_text(const std::string& text, const std::string& file_label)
 {
-    std::vector<std::string> lines = split_lines(text);
+    Netlist netlist = read_netlist(text, file_label);
     Deck deck;
     deck.file = file_label;
     mna::Circuit& circuit = deck.circuit;
-    circuit.title = trim(lines.front());
-    std::vector<Card> cards = collect_cards(lines, file_label);
+    circuit.title = netlist.title;
 
-    // models first, so a d card may come before its .model
+    // models and options first, so a card may come before the .model it
+    // names or the .option scale that sizes it
     std::map<std::string, int> models;
-    for (const Card& card : cards) {
+    Pending pending;
+    for (const Card& card : netlist.cards) {
         if (card.fields.front() == ".model")
-            read_model(card, file_label, circuit, models);
+            read_model(card, card.where.file, circuit, models);
+        else if (is_option(card))
+            read_options(card, card.where.file, deck.options, pending);
     }
 
-    Pending pending;
-    std::map<std::string, int> first_line;
-    for (const Card& card : cards) {
-        if (card.fields.front()[0] == '.') {
-            read_control(card, file_label, deck, pending);
-            continue;
-        }
-
-        const std::string& name = card.fields.front();
-        auto earlier = first_line.find(name);
-        if (earlier != first_line.end()) {
-            fail(file_label, card.line, "duplicate element name " + name + ", first defined on line " +
-                                            std::to_string(earlier->second));
-        }
-        first_line[name] = card.line;
-        circuit.add(read_element(card, file_label, circuit, models));
+    Build build{netlist, deck, models, pending, {}};
+    Scope top;
+    for (const Card& card : netlist.cards) {
+        if (card.fields.front()[0] == '.')
+            read_control(card, deck, pending);
+        else
+            add_card(card, top, build);
     }
     if (circuit.elements().empty())
         fail(file_label, 1, "the deck holds no element");
 
-    resolve_nodes(deck, pending, file_label);
+    resolve_nodes(deck, pending);
     return deck;
 }
 

@@ -44,11 +44,22 @@ struct Measurement {
     int line = 0;
 };
 
-// .option values the deck sets; the solver's own defaults fill the rest
+// .option values the deck sets; the solver's own defaults fill the rest;
+// scale has already multiplied the M card parameters
 struct Options {
     std::optional<double> reltol;
     std::optional<double> abstol;
     std::optional<double> vntol;
+    std::optional<double> scale;
+};
+
+// .lib file section, recorded and not read: the transistors come from the
+// device tables; a relative file is joined to the folder of the file that
+// names it
+struct Library {
+    std::string file;
+    std::string section;
+    int line = 0;
 };
 
 struct Deck {
@@ -58,12 +69,20 @@ struct Deck {
     std::vector<InitialCondition> initial_conditions;
     std::vector<Measurement> measurements;
     Options options;
+    std::vector<Library> libraries;
+    std::optional<double> temperature;
+    int temperature_line = 0;
 };
 
 // read the supported subset of SPICE: R, C, V, I, G and D cards, dc, pulse and
-// pwl sources, .model for diodes, .op, .tran, .ic, .meas tran, .option and
-// .end; every problem throws mna::InputError with the file and the first line
-// of the card
+// pwl sources, .model for diodes, .op, .tran, .ic, .meas tran, .option, .temp,
+// .lib, .include, .subckt and .end; every problem throws mna::InputError with
+// the file and the first line of the card
+//
+// X cards expand their subcircuit in place: card x0 of instance x1 gives
+// element x1.x0 and internal node a gives x1.a, one prefix per level, while
+// 0 and gnd stay ground. An X card naming an undefined sky130_fd_pr__ nfet or
+// pfet family, and an M card naming one, is a table transistor.
 Deck read_spice(const std::string& path);
 Deck read_spice_text(const std::string& text, const std::string& file_label);
 
@@ -71,8 +90,9 @@ Deck read_spice_text(const std::string& text, const std::string& file_label);
 mna::Circuit read_deck(const std::string& path);
 mna::Circuit read_deck_text(const std::string& text, const std::string& file_label);
 
-// ngspice prints v(a(1) for a node a(1) and i(v2) for a node v2#branch, so
-// such names could not be matched with its results
+// ngspice prints v(a(1) for a node a(1) and i(v2) for a node v2#branch, and
+// leaves nodes such as x#drain out of its results, so such names could not be
+// matched; a '#' that no letter follows, as in a_113_47#, is kept
 bool rewritten_by_ngspice(const std::string& name);
 
 }

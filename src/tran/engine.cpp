@@ -2,6 +2,7 @@
 
 #include "mna/solve.h"
 #include "mna/topology.h"
+#include "device/interpolate.h"
 #include "tran/diode.h"
 
 #include <algorithm>
@@ -172,8 +173,9 @@ std::vector<double> Result::node_voltage(int node) const
     return voltages;
 }
 
-Transient::Transient(const mna::Circuit& circuit, const Settings& settings, const PulseDefaults& defaults)
-    : circuit_(circuit), settings_(settings), defaults_(defaults), solver_(settings.solver)
+Transient::Transient(const mna::Circuit& circuit, const Settings& settings, const PulseDefaults& defaults,
+                     const DeviceTables& tables)
+    : circuit_(circuit), settings_(settings), defaults_(defaults), solver_(settings.solver), tables_(tables)
 {
     const auto& elements = circuit.elements();
     nonlinear_nodes_.assign(static_cast<size_t>(circuit.node_count()), false);
@@ -185,7 +187,203 @@ Transient::Transient(const mna::Circuit& circuit, const Settings& settings, cons
             nonlinear_nodes_[static_cast<size_t>(elements[index].p)] = true;
             nonlinear_nodes_[static_cast<size_t>(elements[index].q)] = true;
         }
+        if (elements[index].kind == mna::ElementKind::transistor) {
+            const auto& element = elements[index];
+            size_t model = static_cast<size_t>(element.model);
+            if (model >= tables_.size() || tables_[model] == nullptr)
+                throw mna::InputError(element.where, "transistor " + element.name + " (" +
+                                                         circuit.transistors[model].geometry() +
+                                                         ") has no device table; give the run a corner");
+            transistors_.push_back(static_cast<int>(index));
+            references_.push_back(element.d == element.c   ? Reference::source
+                                  : element.d == element.p ? Reference::drain
+                                                           : Reference::by_channel);
+            for (int node : {element.p, element.q, element.c, element.d})
+                nonlinear_nodes_[static_cast<size_t>(node)] = true;
+        }
     }
+}
+
+namespace {
+
+// the bias a table is read at, referred to the terminal the body is tied
+// to, because that terminal is the channel's source in normal operation (the
+// kit's netlists often name it the drain), the body axis then drops out, and
+// a reversed channel would otherwise need the sum of three large partials,
+// which cancels to noise of either sign; a device tied to neither terminal
+// is referred to whichever side its channel runs from
+struct Frame {
+    bool reversed = false;
+    double vgs = 0;
+    double vds = 0;
+    double vbs = 0;
+};
+
+Frame frame_of(Transient::Reference reference, int polarity, double vgs, double vds, double vbs)
+{
+    bool reversed = reference == Transient::Reference::drain ||
+                    (reference == Transient::Reference::by_channel && polarity * vds < 0);
+    if (!reversed)
+        return {false, vgs, vds, vbs};
+    return {true, vgs - vds, -vds, vbs - vds};
+}
+
+}
+
+Transient::Terminals Transient::terminals(int transistor, const std::vector<double>& solution) const
+{
+    const mna::Element& element = circuit_.elements()[static_cast<size_t>(transistors_[static_cast<size_t>(transistor)])];
+    const device::Table& table = *tables_[static_cast<size_t>(element.model)];
+    double multiplier = circuit_.transistors[static_cast<size_t>(element.model)].multiplier;
+
+    double source = node_value(solution, element.c);
+    Terminals out;
+    out.bias = {node_value(solution, element.q) - source, node_value(solution, element.p) - source,
+                node_value(solution, element.d) - source};
+    Reference reference = references_[static_cast<size_t>(transistor)];
+    Frame frame = frame_of(reference, table.polarity, out.bias[0], out.bias[1], out.bias[2]);
+    bool tied = reference != Reference::by_channel;
+
+    // a device tied to neither side keeps its charges in the netlist's frame,
+    // so the charge Jacobian stays continuous where vds changes sign
+    device::Evaluation currents;
+    device::Evaluation charges;
+    Frame charge_frame = frame;
+    if (tied) {
+        currents = device::evaluate(table, frame.vgs, frame.vds, frame.vbs, true);
+        charges = currents;
+    } else {
+        currents = device::evaluate(table, frame.vgs, frame.vds, frame.vbs, false, device::drain_current,
+                                    device::gate_charge);
+        charge_frame = frame_of(Reference::source, table.polarity, out.bias[0], out.bias[1], out.bias[2]);
+        charges = device::evaluate(table, charge_frame.vgs, charge_frame.vds, charge_frame.vbs, false,
+                                   device::gate_charge, device::quantity_count);
+    }
+
+    // terminals in element order: drain, gate, source, body
+    const size_t drain = 0, gate = 1, source_terminal = 2, body = 3;
+    auto fill = [&](const device::Evaluation& lookup, bool reversed, std::array<double, 4>& values,
+                    std::array<std::array<double, 3>, 4>& gradients, device::Quantity at_drain,
+                    device::Quantity at_gate, device::Quantity at_body) {
+        // the table's drain is the source of a reversed frame, and the
+        // gradient against the frame's bias turns into one against (vgs, vds, vbs)
+        size_t table_drain = reversed ? source_terminal : drain;
+        size_t table_source = reversed ? drain : source_terminal;
+        auto gradient = [&](device::Quantity quantity) {
+            const auto& in_frame = lookup.gradient[quantity];
+            std::array<double, 3> turned = in_frame;
+            if (reversed)
+                turned[1] = -(in_frame[0] + in_frame[1] + in_frame[2]);
+            for (double& entry : turned)
+                entry *= multiplier;
+            return turned;
+        };
+        values[table_drain] = multiplier * lookup.value[at_drain];
+        values[gate] = multiplier * lookup.value[at_gate];
+        values[body] = multiplier * lookup.value[at_body];
+        gradients[table_drain] = gradient(at_drain);
+        gradients[gate] = gradient(at_gate);
+        gradients[body] = gradient(at_body);
+        values[table_source] = -(values[table_drain] + values[gate] + values[body]);
+        for (size_t axis = 0; axis < 3; ++axis)
+            gradients[table_source][axis] =
+                -(gradients[table_drain][axis] + gradients[gate][axis] + gradients[body][axis]);
+    };
+    fill(currents, frame.reversed, out.current, out.current_gradient, device::drain_current, device::gate_current,
+         device::body_current);
+    fill(charges, charge_frame.reversed, out.charge, out.charge_gradient, device::drain_charge, device::gate_charge,
+         device::body_charge);
+
+    // junction charge sits on the body, its image on drain or source; each
+    // junction is read at its own voltage, body-drain being vbs - vds
+    double drain_voltage = out.bias[2] - out.bias[1];
+    device::Hermite1 drain_junction = device::interpolate(table.junction, table.drain_junction_charge, drain_voltage);
+    device::Hermite1 source_junction = device::interpolate(table.junction, table.source_junction_charge, out.bias[2]);
+    double drain_charge = multiplier * drain_junction.value;
+    double drain_capacitance = multiplier * drain_junction.slope;
+    double source_charge = multiplier * source_junction.value;
+    double source_capacitance = multiplier * source_junction.slope;
+    out.charge[drain] -= drain_charge;
+    out.charge[source_terminal] -= source_charge;
+    out.charge[body] += drain_charge + source_charge;
+    out.charge_gradient[drain][1] += drain_capacitance;
+    out.charge_gradient[drain][2] -= drain_capacitance;
+    out.charge_gradient[source_terminal][2] -= source_capacitance;
+    out.charge_gradient[body][1] -= drain_capacitance;
+    out.charge_gradient[body][2] += drain_capacitance + source_capacitance;
+
+    // overlap charge sits on the gate, its image on source, drain or body;
+    // each is read at its own gate voltage, whose gradient is given
+    struct Overlap {
+        const std::vector<float>* charges;
+        size_t other;
+        double voltage;
+        std::array<double, 3> direction;
+    };
+    const Overlap overlaps[] = {
+        {&table.gate_source_overlap, source_terminal, out.bias[0], {1, 0, 0}},
+        {&table.gate_drain_overlap, drain, out.bias[0] - out.bias[1], {1, -1, 0}},
+        {&table.gate_body_overlap, body, out.bias[0] - out.bias[2], {1, 0, -1}},
+    };
+    bool overlap_outside = false;
+    for (const auto& overlap : overlaps) {
+        device::Hermite1 read = device::interpolate(table.overlap, *overlap.charges, overlap.voltage);
+        overlap_outside = overlap_outside || read.outside;
+        out.charge[gate] += multiplier * read.value;
+        out.charge[overlap.other] -= multiplier * read.value;
+        for (size_t axis = 0; axis < 3; ++axis) {
+            double entry = multiplier * read.slope * overlap.direction[axis];
+            out.charge_gradient[gate][axis] += entry;
+            out.charge_gradient[overlap.other][axis] -= entry;
+        }
+    }
+
+    out.outside = currents.outside || charges.outside || drain_junction.outside || source_junction.outside ||
+                  overlap_outside;
+    return out;
+}
+
+int Transient::slot_count() const
+{
+    return static_cast<int>(capacitors_.size() + 4 * transistors_.size());
+}
+
+std::vector<double> Transient::charges() const
+{
+    std::vector<double> all;
+    for (size_t slot = 0; slot < capacitors_.size(); ++slot)
+        all.push_back(values_[static_cast<size_t>(capacitors_[slot])] * capacitor_voltages_[slot]);
+    all.insert(all.end(), terminal_charges_.begin(), terminal_charges_.end());
+    return all;
+}
+
+std::vector<double> Transient::charge_currents() const
+{
+    std::vector<double> all = capacitor_currents_;
+    all.insert(all.end(), terminal_currents_.begin(), terminal_currents_.end());
+    return all;
+}
+
+std::string Transient::slot_label(int slot) const
+{
+    if (slot < capacitor_count())
+        return capacitor(slot).name;
+    int index = slot - capacitor_count();
+    const auto& element = circuit_.elements()[static_cast<size_t>(transistors_[static_cast<size_t>(index / 4)])];
+    static const char* names[] = {"drain", "gate", "source", "body"};
+    return element.name + " " + names[index % 4] + " charge";
+}
+
+std::string Transient::slot_node(int slot) const
+{
+    if (slot < capacitor_count()) {
+        const auto& element = capacitor(slot);
+        return circuit_.node_name(element.p != 0 ? element.p : element.q);
+    }
+    int index = slot - capacitor_count();
+    const auto& element = circuit_.elements()[static_cast<size_t>(transistors_[static_cast<size_t>(index / 4)])];
+    int nodes[] = {element.p, element.q, element.c, element.d};
+    return circuit_.node_name(nodes[index % 4]);
 }
 
 const mna::Element& Transient::capacitor(int index) const
@@ -246,8 +444,53 @@ mna::MnaSystem<double> Transient::assemble(const std::vector<double>& guess, dou
             mna::stamp_current_source(system, p, q, state.current - state.conductance * voltage);
             break;
         }
+        case mna::ElementKind::transistor:
+            break;
         }
     }
+
+    // each terminal's current leaving its node, static plus the companion of
+    // its charge, linearised in vgs, vds and vbs around the guess
+    double alpha = 0;
+    double beta = 0;
+    if (!operating_point) {
+        alpha = method == mna::Integration::backward_euler ? 1.0 / step : 2.0 / step;
+        beta = method == mna::Integration::backward_euler ? 0.0 : 1.0;
+    }
+    for (size_t index = 0; index < transistors_.size(); ++index) {
+        const mna::Element& element = elements[static_cast<size_t>(transistors_[index])];
+        Terminals device = terminals(static_cast<int>(index), guess);
+        int rows[4] = {element.p - 1, element.q - 1, element.c - 1, element.d - 1};
+        int controls[3] = {element.q - 1, element.p - 1, element.d - 1};
+        for (int terminal = 0; terminal < 4; ++terminal) {
+            size_t slot = 4 * index + static_cast<size_t>(terminal);
+            double current = device.current[static_cast<size_t>(terminal)];
+            std::array<double, 3> jacobian = device.current_gradient[static_cast<size_t>(terminal)];
+            if (!operating_point) {
+                current += alpha * (device.charge[static_cast<size_t>(terminal)] - terminal_charges_[slot]) -
+                           beta * terminal_currents_[slot];
+                for (int axis = 0; axis < 3; ++axis)
+                    jacobian[static_cast<size_t>(axis)] +=
+                        alpha * device.charge_gradient[static_cast<size_t>(terminal)][static_cast<size_t>(axis)];
+            }
+
+            int row = rows[terminal];
+            double equivalent = current;
+            double source_column = 0;
+            for (int axis = 0; axis < 3; ++axis) {
+                double entry = jacobian[static_cast<size_t>(axis)];
+                system.add(row, controls[axis], entry);
+                source_column -= entry;
+                equivalent -= entry * device.bias[static_cast<size_t>(axis)];
+            }
+            system.add(row, rows[2], source_column);
+            system.add_rhs(row, -equivalent);
+        }
+    }
+
+    if (operating_point && shunt_ > 0)
+        for (int node = 0; node < nodes; ++node)
+            mna::stamp_conductance(system, node, -1, shunt_);
 
     for (const auto& condition : held) {
         mna::stamp_conductance(system, condition.node - 1, -1, hold_conductance);
@@ -334,9 +577,45 @@ Transient::Newton Transient::iterate(std::vector<double> guess, double time, dou
 void Transient::start(const std::vector<spice::InitialCondition>& initial_conditions)
 {
     time_ = 0;
+    shunt_ = 0;
     std::vector<double> guess(static_cast<size_t>(circuit_.unknown_count()), 0.0);
-    Newton newton = iterate(guess, 0.0, 0.0, settings_.method, true, settings_.operating_point_iterations,
-                            initial_conditions);
+    Newton newton;
+    bool direct = true;
+    try {
+        newton = iterate(guess, 0.0, 0.0, settings_.method, true, settings_.operating_point_iterations,
+                         initial_conditions);
+    } catch (const ConvergenceError&) {
+        if (transistors_.empty())
+            throw;
+        direct = false;
+    }
+
+    // gmin stepping as ngspice does it: a conductance from every node to
+    // ground, a decade smaller at each step, each step starting from the
+    // last; weakly biased transistors alone leave the matrix too ill
+    // conditioned for the first iterations
+    if (!transistors_.empty() && (!direct || !newton.converged)) {
+        double shunt = settings_.shunt_start;
+        for (int step = 0; step <= settings_.shunt_steps; ++step) {
+            shunt_ = step < settings_.shunt_steps ? shunt : 0.0;
+            newton = iterate(guess, 0.0, 0.0, settings_.method, true, settings_.operating_point_iterations,
+                             initial_conditions);
+            if (!newton.converged)
+                break;
+            guess = newton.solution;
+            shunt /= 10;
+        }
+        if (!newton.converged) {
+            char text[40];
+            std::snprintf(text, sizeof text, "%.3g S", shunt_);
+            shunt_ = 0;
+            throw ConvergenceError(0.0, newton.failed_node,
+                                   "no operating point at t = 0: gmin stepping stopped at " + std::string(text) +
+                                       " after " + std::to_string(newton.iterations) + " Newton iterations: node " +
+                                       newton.failed_node + " did not converge");
+        }
+        shunt_ = 0;
+    }
     if (!newton.converged)
         throw ConvergenceError(0.0, newton.failed_node,
                                "no operating point at t = 0 after " + std::to_string(newton.iterations) +
@@ -349,6 +628,14 @@ void Transient::start(const std::vector<spice::InitialCondition>& initial_condit
         capacitor_voltages_.push_back(node_value(solution_, element.p) - node_value(solution_, element.q));
     }
     capacitor_currents_.assign(capacitors_.size(), 0.0);
+
+    terminal_charges_.assign(4 * transistors_.size(), 0.0);
+    terminal_currents_.assign(4 * transistors_.size(), 0.0);
+    for (size_t index = 0; index < transistors_.size(); ++index) {
+        Terminals device = terminals(static_cast<int>(index), solution_);
+        for (size_t terminal = 0; terminal < 4; ++terminal)
+            terminal_charges_[4 * index + terminal] = device.charge[terminal];
+    }
 }
 
 Attempt Transient::attempt(double step)
@@ -383,6 +670,19 @@ Attempt Transient::attempt_at(double time, double step, mna::Integration method)
         attempt.charges.push_back(capacitance * voltage);
         attempt.currents.push_back(mna::capacitor_current(companion, voltage));
     }
+
+    double alpha = method == mna::Integration::backward_euler ? 1.0 / step : 2.0 / step;
+    double beta = method == mna::Integration::backward_euler ? 0.0 : 1.0;
+    for (size_t index = 0; index < transistors_.size(); ++index) {
+        Terminals device = terminals(static_cast<int>(index), attempt.solution);
+        for (size_t terminal = 0; terminal < 4; ++terminal) {
+            size_t slot = 4 * index + terminal;
+            attempt.charges.push_back(device.charge[terminal]);
+            attempt.outside = attempt.outside || device.outside;
+            attempt.currents.push_back(alpha * (device.charge[terminal] - terminal_charges_[slot]) -
+                                       beta * terminal_currents_[slot]);
+        }
+    }
     return attempt;
 }
 
@@ -395,11 +695,16 @@ void Transient::accept(const Attempt& attempt)
         capacitor_voltages_[slot] = node_value(solution_, element.p) - node_value(solution_, element.q);
         capacitor_currents_[slot] = attempt.currents[slot];
     }
+    size_t offset = capacitors_.size();
+    for (size_t slot = 0; slot < terminal_charges_.size(); ++slot) {
+        terminal_charges_[slot] = attempt.charges[offset + slot];
+        terminal_currents_[slot] = attempt.currents[offset + slot];
+    }
 }
 
 Transient::State Transient::state() const
 {
-    return {time_, solution_, capacitor_voltages_, capacitor_currents_};
+    return {time_, solution_, capacitor_voltages_, capacitor_currents_, terminal_charges_, terminal_currents_};
 }
 
 void Transient::restore(const State& state)
@@ -408,6 +713,8 @@ void Transient::restore(const State& state)
     solution_ = state.solution;
     capacitor_voltages_ = state.capacitor_voltages;
     capacitor_currents_ = state.capacitor_currents;
+    terminal_charges_ = state.terminal_charges;
+    terminal_currents_ = state.terminal_currents;
 }
 
 Settings settings_for(const spice::Deck& deck, Settings settings)
@@ -421,7 +728,7 @@ Settings settings_for(const spice::Deck& deck, Settings settings)
     return settings;
 }
 
-Result run_transient(const spice::Deck& deck, const Settings& settings)
+Result run_transient(const spice::Deck& deck, const Settings& settings, const DeviceTables& tables)
 {
     if (!deck.tran)
         throw mna::InputError({deck.file, 0}, "the deck has no .tran card");
@@ -435,7 +742,7 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
     double max_step = tran.max_step ? *tran.max_step : std::min(tran.step, (tran.stop - tran.start) / 50);
     double minimum_step = std::ldexp(max_step, -settings.minimum_step_halvings);
 
-    Transient transient(circuit, settings, defaults);
+    Transient transient(circuit, settings, defaults, tables);
     transient.start(deck.initial_conditions);
 
     Result result;
@@ -449,6 +756,8 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
             result.statistics.accepted++;
             result.statistics.iterations += attempt->iterations;
             result.statistics.smallest_step = std::min(result.statistics.smallest_step, attempt->step);
+            if (attempt->outside)
+                result.statistics.outside_points++;
         }
     };
     record(nullptr);
@@ -491,12 +800,8 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
     merged.back() = tran.stop;
     stops = merged;
 
-    std::vector<double> charges(static_cast<size_t>(transient.capacitor_count()));
-    for (size_t slot = 0; slot < charges.size(); ++slot)
-        charges[slot] = mna::to_scalar<double>(transient.capacitor(static_cast<int>(slot)).value) *
-                        transient.capacitor_voltages()[slot];
     History history;
-    history.restart(0.0, charges, transient.capacitor_currents());
+    history.restart(0.0, transient.charges(), transient.charge_currents());
 
     // a segment runs from one stop to the next; its first step goes by
     // backward Euler, as in ngspice, because the capacitor currents at a
@@ -517,10 +822,7 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
     double step = std::min({std::min(tran.stop / 100, tran.step) / 10, max_step, 0.1 * stops.front()}) / 10;
     int halvings = 0;
 
-    auto capacitor_node = [&](int slot) {
-        const auto& element = transient.capacitor(slot);
-        return circuit.node_name(element.p != 0 ? element.p : element.q);
-    };
+    auto capacitor_node = [&](int slot) { return transient.slot_node(slot); };
     auto reject = [&](const std::string& node, const std::string& why, double proposal) {
         double time = transient.time() + step;
         if (halvings == settings.halvings)
@@ -574,7 +876,7 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
             if (check.ratio > 1) {
                 ++first_step_retakes;
                 std::string node = capacitor_node(check.capacitor);
-                std::string name = transient.capacitor(check.capacitor).name;
+                std::string name = transient.slot_label(check.capacitor);
                 transient.restore(segment_start);
                 history = segment_history;
                 result.times.resize(segment_points);
@@ -598,7 +900,7 @@ Result run_transient(const spice::Deck& deck, const Settings& settings)
             result.statistics.error_rejections++;
             result.statistics.iterations += attempt.iterations;
             reject(capacitor_node(estimate.capacitor),
-                   "truncation error of " + transient.capacitor(estimate.capacitor).name, rescale(step, estimate));
+                   "truncation error of " + transient.slot_label(estimate.capacitor), rescale(step, estimate));
             continue;
         }
 

@@ -459,10 +459,10 @@ TEST(ReaderErrors, UnknownElement)
 
 TEST(ReaderErrors, UnsupportedControlCard)
 {
-    Failure failure = text_failure("title\nr1 a 0 1k\n.temp 27\n.end\n");
+    Failure failure = text_failure("title\nr1 a 0 1k\n.param w=1\n.end\n");
     ASSERT_TRUE(failure.thrown);
     EXPECT_EQ(failure.line, 3);
-    EXPECT_TRUE(contains(failure.message, ".temp"));
+    EXPECT_TRUE(contains(failure.message, ".param"));
 
     Failure ends = text_failure("title\n.ends\n");
     ASSERT_TRUE(ends.thrown);

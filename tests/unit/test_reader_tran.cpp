@@ -376,7 +376,7 @@ TEST(ReaderTranErrors, Options)
 
 TEST(ReaderTranErrors, OtherControlCards)
 {
-    for (const char* card : {".temp 27", ".control", ".subckt inv a b", ".include models.sp", ".print tran v(a)"}) {
+    for (const char* card : {".param w=1", ".control", ".global vdd", ".print tran v(a)"}) {
         std::string keyword = std::string(card).substr(0, std::string(card).find(' '));
         expect_error(std::string("title\nr1 a 0 1k\n") + card + "\n", 3, "unsupported control card " + keyword);
     }

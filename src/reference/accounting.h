@@ -1,0 +1,11 @@
+#pragma once
+
+#include <filesystem>
+
+namespace windowfit::reference {
+
+// "Transient analysis time = S" that ngspice prints with .options acct; a
+// log without exactly one such line, or an unreadable value, is an error
+double transient_seconds(const std::filesystem::path& log);
+
+}

@@ -1,0 +1,2 @@
+v1 a 0 1
+.tran 1p 1n

@@ -1,0 +1,4 @@
+Library Card In An Included File
+v1 a 0 1
+.include library.inc
+.end

@@ -1,0 +1,2 @@
+r2 a 0 2k
+.include loop_a.sp
