@@ -409,13 +409,13 @@ std::string reference_error(const fs::path& log)
 // p-channel charges come back with their signs turned, currents as printed
 TEST(DeviceRegionsBounds, LogsReadBack)
 {
-    Reference n_channel = read_reference(cases / "nfet.log", nfet);
+    Reference n_channel = read_reference(cases / "nfet.txt", nfet);
     EXPECT_DOUBLE_EQ(n_channel[saturation].drain, 1.437351e-05);
     EXPECT_DOUBLE_EQ(n_channel[saturation].body, -5.22624e-10);
     EXPECT_DOUBLE_EQ(n_channel[saturation].charges[0], 6.168262e-16);
     EXPECT_DOUBLE_EQ(n_channel[saturation].charges[2], -5.20584e-16);
 
-    Reference p_channel = read_reference(cases / "pfet.log", pfet);
+    Reference p_channel = read_reference(cases / "pfet.txt", pfet);
     EXPECT_DOUBLE_EQ(p_channel[saturation].drain, -1.15954e-06);
     EXPECT_DOUBLE_EQ(p_channel[saturation].charges[0], -9.853601e-16);
     EXPECT_DOUBLE_EQ(p_channel[saturation].charges[2], 8.71011e-16);
@@ -423,20 +423,20 @@ TEST(DeviceRegionsBounds, LogsReadBack)
 
 TEST(DeviceRegionsBounds, MissingValueFails)
 {
-    fs::path log = cases / "missing_charge.log";
+    fs::path log = cases / "missing_charge.txt";
     EXPECT_EQ(reference_error(log),
               log.string() + ": ngspice printed no value for @m.x3.msky130_fd_pr__nfet_01v8[qd]");
 }
 
 TEST(DeviceRegionsBounds, GarbledValueNamesTheLine)
 {
-    fs::path log = cases / "garbled_current.log";
+    fs::path log = cases / "garbled_current.txt";
     EXPECT_EQ(reference_error(log), log.string() + ":22: unreadable value of i(vd2): 1.43x7351e-05");
 }
 
 TEST(DeviceRegionsBounds, AbsentLogFails)
 {
-    fs::path log = cases / "no_such.log";
+    fs::path log = cases / "no_such.txt";
     EXPECT_EQ(reference_error(log), "cannot read " + log.string());
 }
 
