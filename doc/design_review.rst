@@ -15,7 +15,11 @@ round of the same document (sections R15 to R17), on transient analysis,
 table transistors and the sample library. The fifth holds the findings of a
 review of the transient solver's step control as built, which refines the
 plan's section Transient analysis, by a reviewer who read only the
-specification, the plan and that refinement.
+specification, the plan and that refinement. The sixth holds the findings
+of a review of the refinement of the plan's sections Corners and Table
+transistors and of the inverter-chain check, by a reviewer who read only the
+specification, the plan and that refinement, and backed each finding with
+short ngspice-45 runs that are not committed.
 
 The figures of rows R1 to R17 are quoted from that document and were not
 measured again for this table, except where a row names the run that
@@ -45,8 +49,7 @@ Review of the plan
        magnitude. A missed corner is left out and listed with its median,
        and the report adds the clock-driver-corrected histogram and the bare
        flip-flop as diagnostics.
-     - Not built: ``plan:calibration``, ``plan:calibration:kit-median-scope``,
-       ``plan:corner:tt_025C_1v80``.
+     - Not built: ``plan:calibration``, ``plan:calibration:kit-median-scope``.
    * - R2
      - A missed gate turned into a pending row lets CI pass with SIGNOFF OPEN.
      - high
@@ -68,14 +71,26 @@ Review of the plan
      - The model section is the corner name's first field, checked against
        sky130.lib.spice. Supply and temperature come from operating_conditions
        and must match the name. A wrong-kit test uses the name nokit.
-     - Not built: ``plan:corners``, ``plan:fault:process-from-header``.
+     - ``KitCorner*`` and ``KitName*`` in ``tests/unit/test_kit.cpp`` (the four
+       phase corners read from the kit, the name nokit, a mismatched,
+       garbled and missing header field). The fault
+       ``tests/faults/process_from_header.patch`` takes tt at every corner;
+       with signoff's own corner header on ngspice's side the chain bench at
+       ss_100C_1v40 gave a worst share of 4.8 against 0.30 (runs by hand of
+       commit 1984a0a), and ``signoff run`` holds it to spec row
+       ``chain_crossing_error``.
    * - R4
      - At ff_100C_1v65 with a 1.25 ps clock edge, pinv_6's output swings to
        2.12 V and -0.40 V, past a table of -0.1 to 1.75 V.
      - high
      - Sweep at least -(VDD + 0.5 V) to VDD + 0.5 V, extrapolate linearly
        with matching slope, and count accepted points outside the grid.
-     - Not built: ``plan:device-tables``, ``plan:fault:clamped-device-tables``.
+     - The grid now runs 1 V past each rail (row C2). ``windowfit bench
+       chain`` counts points outside the tables (spec row
+       ``chain_outside_points``, at most 0) and ``command.tran_overshoot_inside_the_tables``
+       drives an inv_4 with a 1.25 ps edge at ff_100C_1v65 past both rails
+       with none outside. The fault ``tests/faults/clamped_device_tables.patch``
+       is caught by ``chain_outside_points`` (row C6).
    * - R5
      - sky130_fd_sc_hd templates hold placeholder indices, so a grid taken
        from the header is wrong and kit points are too coarse for 5% or 2 ps.
@@ -108,7 +123,9 @@ Review of the plan
      - medium
      - Shared gate and drain sources, float32 tables cached outside
        ``build/`` and never committed.
-     - Not built: ``plan:device-tables``.
+     - ``SweepDeck.*`` (one shared gate and drain source, one body source
+       a polarity, one model load), ``TableCacheFile.*`` (float32 files),
+       ``cache_folder`` outside ``build/``.
    * - R10
      - addr0 bits drive different predecoder inputs, so one search across
        the bus mixes different boundaries.
@@ -328,9 +345,10 @@ tran`` over the ten decks of ``tests/cases/tran/`` against ngspice-45, and
        takes each error as a share of that value: worst 0.21 of the gate
        (spec row ``crossing_error``) and 0.28 of the design target (stretch
        row ``crossing_target``), both on ``slew_n1_fall`` of
-       ``ladder1_5ps`` with backward Euler. Not built: refinement
-       (``plan:measure``) and the inverter chains
-       (``plan:tran:inverter-chains``).
+       ``ladder1_5ps`` with backward Euler. ``windowfit bench chain`` takes
+       each stage's own delay and slew of the sky130_fd_sc_hd inverter chains
+       (spec rows ``chain_crossing_error`` and ``chain_crossing_target``).
+       Not built: refinement (``plan:measure``).
    * - R16
      - With the companion current reversed, a quiet node flips by about
        3.3 V every step, so a run with step control ends in an error, a
@@ -356,8 +374,11 @@ tran`` over the ten decks of ``tests/cases/tran/`` against ngspice-45, and
      - The key is the SHA-256 of the whole sweep deck text, the contents of
        every included model file, the ngspice version and a table-format
        version.
-     - Not built: ``plan:device-tables``, whose row carries the key and the
-       test that changes each part of it.
+     - ``TableCacheKey.*`` change each part of the key (format, version line,
+       ``.spiceinit``, grid steps, margin, supply, temperature, section,
+       parameters, family, a model file's path, contents and order) and see
+       a new key; ``SweepRealTables.SweptOnceThenLoadedFromTheCache`` loads
+       a second time without a sweep.
 
 Review of the step control as built
 -----------------------------------
@@ -456,3 +477,119 @@ in the last column is in ``tests/unit/``.
        says two iterations only when no node moves more than 0.3 V.
      - ``signoff run``: ``capacitor_companion_reversed`` caught by
        ``recursion_difference`` at 1.8e15 fV.
+
+Review of corners, device tables and chains
+-------------------------------------------
+
+The refinement under review: corners from the kit's Liberty names, the
+reader's hierarchy and table transistors, one shared sweep deck per corner
+with a 0.5 V margin past the rails, junction charge from ``capbd`` and
+``capbs``, a cache keyed by the SHA-256 of the deck, the model files and the
+ngspice version, nested monotone Hermite interpolation, and the inverter
+chains against ngspice on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ngspice's ``qg``, ``qd`` and ``qb`` leave out the overlap and
+       fringing charge. An nfet of W = 0.65 um at tt has 2.50e-16 F of
+       ``qg`` slope at vgs = 0 against 5.70e-16 F from its gate current,
+       and without the overlaps a 6-stage inv_1 chain runs 30% to 38% fast.
+     - high
+     - The sweep also records ``cgso``, ``cgdo`` and ``cgbo`` against the
+       gate with the other terminals at 0 V and integrates them into three
+       overlap tables, each read at its own gate voltage. The reviewer's way
+       (model parameters through ``showmod``) was not taken, because
+       ngspice's own bias-dependent overlap capacitances already hold them.
+     - ``SweepRealTables.GridValuesAgreeWithNgspice``: the gate charge of the
+       tables over a 0 to 1.8 V gate ramp is within 0.005% (nfet) and 0.016%
+       (pfet_hvt) of an ngspice transient's, where ``qg`` alone misses by
+       43% and 17%. The chain bench (spec row ``chain_crossing_error``).
+   * - C2
+     - At tt a pfet of dfxtp_1 sees vbs = -0.514 V when D rises 133 ps
+       before a 16.7 ps clock edge, past a body axis that ends at -0.5 V;
+       an inv_4 at ss_100C_1v40 reaches 1.910 V against a 1.90 V grid end.
+     - high
+     - The gate, drain and body axes run 1 V past each rail. At 1.8 V that
+       is 113 by 113 by 39 points a geometry, and the two inverter
+       geometries sweep in about 23 s.
+     - ``SweepDeck.*`` check the ranges at 1.8 V and 1.4 V and that -0.81 V,
+       2.50 V and vbs = -0.514 V lie inside them;
+       ``command.tran_overshoot_inside_the_tables``.
+   * - C3
+     - ``mult`` is no multiplier in ngspice: an X card of the kit's nfet with
+       ``mult=2`` draws 296.2 uA, as with ``mult=1``, and ``m=2`` draws
+       592.3 uA.
+     - medium
+     - Only ``m`` multiplies. ``mult`` is a parameter of the geometry, and
+       the deck writer writes ``m``.
+     - ``ReaderSubcktTransistors.MultiplierFromMAlone``,
+       ``ReaderSubcktWriteDeck.RoundTripOfKitCells``.
+   * - C4
+     - The chain bench runs ngspice on the kit's models, so it measures table
+       error and solver error together, up to 2.2% of current near
+       threshold at tt.
+     - medium
+     - No same-table bench (XSPICE ``table3d``) was added. The bench holds
+       the sum of both errors to the specification's bound, which is the
+       stricter check, and ``DeviceRegions.*`` measure the table alone
+       against ngspice at one off-grid point per region for both devices.
+     - ``windowfit bench chain`` (spec row ``chain_crossing_error``);
+       ``DeviceRegions.*``, worst 0.89 of a 1%-or-10 pA bound (pfet_hvt
+       drain current with the drain reversed).
+   * - C5
+     - A fixed 2.2 ns window is too short at ss_n40C_1v28, where stage 10
+       of a 20-stage chain crosses at 1.30 and 1.69 ns.
+     - medium
+     - The chain decks are written per corner, with run times 2.5 times as
+       long at ss_100C_1v40. The cold corner gets decks of its own when it
+       is run.
+     - ``tests/cases/chain/generate.py``. Not built:
+       ``plan:corner:ss_n40C_1v28``.
+   * - C6
+     - A fault that clamps the tables at the grid ends changes nothing,
+       because the chain nodes stay inside the grid.
+     - medium
+     - The planted fault holds every lookup at the rails, 1 V inside the
+       grid ends. Held there, the ff_100C_1v65 inv_4 on a 1.25 ps edge swings
+       past the junction axis at 6 accepted points, and the chain bench's
+       worst share at that corner rises from 0.33 to 0.71 (runs by hand of
+       commit 1984a0a).
+     - ``signoff run``: ``clamped_device_tables`` against spec row
+       ``chain_outside_points``; ``command.tran_overshoot_inside_the_tables``
+       would also fail.
+   * - C7
+     - The key leaves out ngspice's compatibility mode: an nfet of W = 1.3 um
+       and nf = 2 draws 592.3 uA with ``ngbehavior=hsa`` and 585.1 uA
+       without, under one version line. It also changes needlessly with the
+       PDK path and with supplies that share a section.
+     - low
+     - Every run folder's ``.spiceinit`` sets ``ngbehavior=hsa`` and
+       ``ng_nomodcheck``, as the kit and signoff do, and the key holds that
+       text. Paths and supplies stay in the key: a moved kit or a second
+       supply sweeps again and never serves a wrong table.
+     - ``TableCacheKey`` test of the ``.spiceinit`` text; the run-folder test
+       of ``reference::spice_init``.
+   * - C8
+     - At ss_n40C_1v28 the 50 mV grid overstates current at grid midpoints
+       near threshold by 4.8% (n) and 5.0% (p).
+     - low
+     - Not changed yet: the cold corner is not run. The fix (log-current
+       interpolation or a finer gate step where a midpoint check misses)
+       comes with it.
+     - Not built: ``plan:corner:ss_n40C_1v28``.
+
+The reviewer found sound: the p-channel charge sign, junction charge left
+out of ``qd`` and ``qb``, the current and charge accuracy of the grid at tt,
+ss and ff (at most 3.6% in subthreshold and 0.1% above 1 V), an operating
+point of the 20-stage chain from all nodes at zero in 9 to 13 iterations,
+and a bench resolution well below 2 ps. The chain operating point did not
+converge as the reviewer's model predicted in windowfit itself; that case
+is row B2 below.

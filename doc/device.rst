@@ -226,3 +226,54 @@ ngspice deck of a comparison is the same deck text with the corner's
 netlist; ``windowfit bench chain`` may take the models and temperature from
 a header of its own instead (signoff's ``$SIGNOFF_HEADER``), so that a
 corner resolved wrongly shows as an error rather than on both sides.
+
+Inverter-chain bench
+--------------------
+
+``windowfit bench chain tests/cases/chain --corner C`` runs every deck of
+``tests/cases/chain/C`` in windowfit on the corner's tables and in ngspice on
+the kit's models, with one netlist, reltol 1e-4, the trapezoidal rule, one
+thread and a run folder of its own for each deck, each deck linted first. It
+compares each stage's own delay, from 50% of its input to 50% of its output,
+and its own 10-90% slew, never a crossing time from the start of the run.
+Each error is printed as a share of the specification's bound, 5% of the
+ngspice value or 2 ps, whichever is larger, and of the solver's design target,
+3.75% or 1.5 ps. The decks are written by ``generate.py`` in that folder.
+
+.. list-table:: Decks at each corner
+   :header-rows: 1
+
+   * - Deck
+     - Stages
+     - Load on each stage
+     - Input ramp (10-90%)
+   * - ``inv1_fo3_inv1_fast``, ``_slow``
+     - 6 inv_1
+     - 3 inv_1
+     - 10 ps, 400 ps
+   * - ``inv1_fo1_inv4_fast``, ``_slow``
+     - 6 inv_1
+     - 1 inv_4
+     - 10 ps, 400 ps
+   * - ``inv4_fo3_inv4_fast``, ``_slow``
+     - 6 inv_4
+     - 3 inv_4
+     - 10 ps, 400 ps
+   * - ``inv4_fo3_inv1_fast``, ``_slow``
+     - 6 inv_4
+     - 3 inv_1
+     - 10 ps, 400 ps
+   * - ``inv1_chain20_fast``
+     - 20 inv_1
+     - the next stage alone
+     - 10 ps
+   * - ``inv4_overshoot`` (ff_100C_1v65 only)
+     - 1 inv_4
+     - 1 inv_1
+     - a 1.25 ps full-swing edge
+
+Every deck has ``.tran 1p``, so both simulators step at most 1 ps. The decks
+at ss_100C_1v40 run 2.5 times as long as at the other corners. Under
+signoff, ngspice's side includes signoff's own header of the corner
+(``--reference-header $SIGNOFF_HEADER``) in place of windowfit's ``.lib``
+line and ``.temp``.
