@@ -3,6 +3,7 @@
 #include "app/arguments.h"
 #include "app/corner_run.h"
 #include "measure/recursion.h"
+#include "mna/solve.h"
 #include "measure/tran_compare.h"
 #include "reference/accounting.h"
 #include "reference/batch.h"
@@ -19,6 +20,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 
 namespace po = boost::program_options;
@@ -208,6 +210,22 @@ std::vector<fs::path> decks_in(const fs::path& folder)
     return decks;
 }
 
+// a chain deck's supply is its source vdd, written from the corner's name;
+// it must be the supply windowfit read for the corner
+void check_supply(const spice::Deck& deck, const kit::Corner& corner)
+{
+    for (const auto& element : deck.circuit.elements()) {
+        if (element.kind != mna::ElementKind::voltage_source || element.name != "vdd")
+            continue;
+        double supply = mna::to_scalar<double>(element.value);
+        if (element.waveform >= 0 || std::abs(supply - corner.supply) > 1e-6)
+            throw mna::InputError(element.where, "supply vdd is not the " + figure(corner.supply, 4) + " V of corner " +
+                                                     corner.name);
+        return;
+    }
+    throw mna::InputError({deck.file, 0}, "no supply source named vdd");
+}
+
 int bench_chain(const std::vector<std::string>& arguments)
 {
     po::options_description options("bench chain");
@@ -215,6 +233,8 @@ int bench_chain(const std::vector<std::string>& arguments)
         "corner", po::value<std::string>()->required(), "corner, as tt_025C_1v80")(
         "runs", po::value<std::string>()->default_value("build/runs"), "run folders")(
         "speed-deck", po::value<std::string>()->default_value("inv1_chain20_fast.sp"), "deck timed against ngspice")(
+        "coarse-step", po::value<double>()->default_value(20e-12),
+        "windowfit's maximum step in seconds for a second run of the timed deck against ngspice's first")(
         "reference-header", po::value<std::string>(),
         "models and .temp of ngspice's side, in place of the corner's own (signoff's $SIGNOFF_HEADER)");
     po::positional_options_description positional;
@@ -242,6 +262,7 @@ int bench_chain(const std::vector<std::string>& arguments)
     for (const auto& path : paths) {
         decks.push_back(spice::read_spice(path.string()));
         check_deck_for_corner(decks.back(), run.corner);
+        check_supply(decks.back(), run.corner);
     }
     std::vector<const spice::Deck*> pointers;
     for (const auto& deck : decks)
@@ -250,9 +271,11 @@ int bench_chain(const std::vector<std::string>& arguments)
     std::cout << "# device tables: " << tables.loaded << " from the cache, " << tables.swept << " swept\n";
 
     std::vector<measure::CrossingError> everything;
+    std::vector<measure::PeakError> peaks;
     long outside = 0;
-    bool timed = false;
+    int timed = -1;
     double windowfit_ms = 0, ngspice_ms = 0;
+    std::map<std::string, double> timed_reference;
     std::string speed_deck = values["speed-deck"].as<std::string>();
     for (size_t index = 0; index < paths.size(); ++index) {
         const spice::Deck& deck = decks[index];
@@ -262,7 +285,18 @@ int bench_chain(const std::vector<std::string>& arguments)
         auto started = std::chrono::steady_clock::now();
         tran::Result result = tran::run_transient(deck, settings, tables_of(deck.circuit, tables));
         double own_ms = elapsed_ms(started);
-        auto measured = tran::measure(deck, result);
+        auto all_measured = tran::measure(deck, result);
+
+        // times go against the crossing bound, peaks past a rail against the peak bound
+        std::vector<tran::MeasuredValue> measured;
+        std::vector<std::pair<tran::MeasuredValue, double>> extremes;
+        for (size_t row = 0; row < all_measured.size(); ++row) {
+            spice::Extremum extremum = deck.measurements[row].extremum;
+            if (extremum == spice::Extremum::none)
+                measured.push_back(all_measured[row]);
+            else
+                extremes.emplace_back(all_measured[row], extremum == spice::Extremum::max ? run.corner.supply : 0.0);
+        }
 
         fs::path run_folder = runs / "chain" / run.corner.name / stem;
         std::string options = ngspice_options(settings) + ".options acct\n";
@@ -270,6 +304,15 @@ int bench_chain(const std::vector<std::string>& arguments)
             read_text(paths[index]), reference_lines.empty() ? ngspice_corner_lines(run, options) : reference_lines + options);
         auto reference = reference::run_measurements(deck, text, run_folder);
         double reference_ms = 1000 * reference::transient_seconds(run_folder / "ngspice.log");
+
+        for (const auto& [value, rail] : extremes) {
+            auto found = reference.find(value.name);
+            if (found == reference.end())
+                throw std::runtime_error(paths[index].string() + ": ngspice printed no value for " + value.name);
+            peaks.push_back(measure::compare_peak(value.name, value.value, found->second, rail, paths[index].string()));
+            std::cout << "# " << stem << ": " << value.name << " windowfit " << figure(value.value, 5) << " V, ngspice "
+                      << figure(found->second, 5) << " V\n";
+        }
 
         auto errors = measure::compare_crossings(measured, reference, paths[index].string());
         const auto& worst = measure::worst_crossing(errors);
@@ -280,9 +323,10 @@ int bench_chain(const std::vector<std::string>& arguments)
         everything.insert(everything.end(), errors.begin(), errors.end());
         outside += result.statistics.outside_points;
         if (paths[index].filename() == speed_deck) {
-            timed = true;
+            timed = static_cast<int>(index);
             windowfit_ms = own_ms;
             ngspice_ms = reference_ms;
+            timed_reference = reference;
         }
     }
 
@@ -294,14 +338,44 @@ int bench_chain(const std::vector<std::string>& arguments)
     std::cout << "crossings = " << everything.size() << "\n";
     std::cout << "worst_share = " << figure(worst.gate_share, 4) << "\n";
     std::cout << "worst_target_share = " << figure(worst_target, 4) << "\n";
-    std::cout << "outside_points = " << outside << "\n";
+    if (peaks.empty())
+        throw mna::InputError({folder.string(), 0}, "no deck of the corner measures a peak (.meas tran NAME MAX or MIN)");
+    const auto& worst_peak = measure::worst_peak(peaks);
+    std::cout << "# worst peak: " << worst_peak.name << "\n";
+    std::cout << "peaks = " << peaks.size() << "\n";
+    std::cout << "worst_peak_share = " << figure(worst_peak.share, 4) << "\n";
 
     // speed of the transient alone, which gates nothing
-    if (!timed)
+    if (timed < 0)
         throw mna::InputError({(folder / speed_deck).string(), 0}, "no such deck to time (--speed-deck)");
     std::cout << "speed_windowfit_ms = " << figure(windowfit_ms, 4) << "\n";
     std::cout << "speed_ngspice_ms = " << figure(ngspice_ms, 4) << "\n";
     std::cout << "speed_ratio = " << figure(windowfit_ms / ngspice_ms, 4) << "\n";
+
+    // the timed deck again with windowfit's step control left a longer
+    // maximum step, against ngspice's run at the deck's own
+    double coarse_step = values["coarse-step"].as<double>();
+    if (!(coarse_step > 0) || !std::isfinite(coarse_step))
+        throw std::invalid_argument("--coarse-step is a positive time in seconds");
+    spice::Deck coarse = decks[static_cast<size_t>(timed)];
+    coarse.tran->step = coarse_step;
+    coarse.tran->max_step.reset();
+    auto started = std::chrono::steady_clock::now();
+    tran::Result coarse_result = tran::run_transient(coarse, tran::settings_for(coarse), tables_of(coarse.circuit, tables));
+    double coarse_ms = elapsed_ms(started);
+    auto coarse_errors = measure::compare_crossings(tran::measure(coarse, coarse_result), timed_reference,
+                                                    paths[static_cast<size_t>(timed)].string() + " (coarse)");
+    const auto& coarse_worst = measure::worst_crossing(coarse_errors);
+    std::cout << "# coarse run, maximum step " << seconds(coarse_step) << " s: worst " << coarse_worst.name
+              << " windowfit " << seconds(coarse_worst.windowfit) << " s, ngspice " << seconds(coarse_worst.ngspice)
+              << " s; " << coarse_result.statistics.accepted << " points, " << coarse_result.statistics.outside_points
+              << " outside the tables\n";
+    std::cout << "coarse_worst_share = " << figure(coarse_worst.gate_share, 4) << "\n";
+    std::cout << "coarse_speed_ratio = " << figure(coarse_ms / ngspice_ms, 4) << "\n";
+
+    // every run above, the coarse one included
+    outside += coarse_result.statistics.outside_points;
+    std::cout << "outside_points = " << outside << "\n";
     return 0;
 }
 

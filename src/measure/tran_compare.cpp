@@ -37,4 +37,24 @@ const CrossingError& worst_crossing(const std::vector<CrossingError>& errors)
     return *worst;
 }
 
+PeakError compare_peak(const std::string& name, double windowfit, double ngspice, double rail,
+                       const std::string& label)
+{
+    if (!std::isfinite(windowfit) || !std::isfinite(ngspice) || !std::isfinite(rail))
+        throw std::runtime_error(label + ": " + name + " is not a finite voltage");
+    double bound = std::max(peak_gate.share * std::abs(ngspice - rail), peak_gate.floor);
+    return {name, windowfit, ngspice, rail, std::abs(windowfit - ngspice) / bound};
+}
+
+const PeakError& worst_peak(const std::vector<PeakError>& errors)
+{
+    if (errors.empty())
+        throw std::runtime_error("no peak to compare");
+    auto worst = errors.begin();
+    for (auto row = errors.begin(); row != errors.end(); ++row)
+        if (row->share > worst->share)
+            worst = row;
+    return *worst;
+}
+
 }

@@ -40,4 +40,32 @@ std::vector<CrossingError> compare_crossings(const std::vector<tran::MeasuredVal
 // list is an error
 const CrossingError& worst_crossing(const std::vector<CrossingError>& errors);
 
+// the project's own bound on a voltage peak past a rail: a share of
+// ngspice's excursion beyond that rail, or a floor in volts, whichever is
+// larger
+struct PeakBound {
+    double share;
+    double floor;
+};
+
+constexpr PeakBound peak_gate{0.05, 0.01};
+
+struct PeakError {
+    std::string name;
+    double windowfit;
+    double ngspice;
+    double rail;
+    double share;
+};
+
+// a peak or trough of windowfit against ngspice's, as a share of the bound
+// on ngspice's excursion past rail; a value that is not finite is an error
+// naming the label and the measurement
+PeakError compare_peak(const std::string& name, double windowfit, double ngspice, double rail,
+                       const std::string& label);
+
+// the row with the largest share, the first of equal ones; an empty list is
+// an error
+const PeakError& worst_peak(const std::vector<PeakError>& errors);
+
 }

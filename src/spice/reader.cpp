@@ -747,8 +747,12 @@ void read_measurement(const Card& card, const std::string& file_label, Pending& 
     } else if (form == "when") {
         named.measurement.when = true;
         named.trigger_node = read_crossing(tokens, file_label, card.where.line, what + " when", true, named.measurement.trigger);
+    } else if (form == "max" || form == "min") {
+        named.measurement.extremum = form == "max" ? Extremum::max : Extremum::min;
+        named.trigger_node = read_probe(tokens, file_label, card.where.line, what + " " + form);
     } else {
-        fail(file_label, card.where.line, what + ": unsupported form " + shown(form) + ", only trig ... targ ... and when are read");
+        fail(file_label, card.where.line,
+             what + ": unsupported form " + shown(form) + ", only trig ... targ ..., when, max and min are read");
     }
     if (!tokens.done())
         fail(file_label, card.where.line, what + ": unexpected " + tokens.peek());
@@ -883,7 +887,7 @@ void resolve_nodes(Deck& deck, const Pending& pending)
         Measurement measurement = named.measurement;
         std::string what = ".meas " + measurement.name;
         measurement.trigger.node = resolve_node(deck.circuit, named.trigger_node, named.file, measurement.line, what);
-        if (!measurement.when)
+        if (!measurement.when && measurement.extremum == Extremum::none)
             measurement.target.node = resolve_node(deck.circuit, named.target_node, named.file, measurement.line, what);
         deck.measurements.push_back(measurement);
     }

@@ -35,10 +35,15 @@ struct Crossing {
 };
 
 // .meas tran NAME TRIG ... TARG ... gives target minus trigger time;
-// .meas tran NAME WHEN v(node)=x ... gives the time of one crossing
+// .meas tran NAME WHEN v(node)=x ... gives the time of one crossing;
+// .meas tran NAME MAX v(node) or MIN v(node) gives the extreme voltage over
+// the run, with the node in trigger
+enum class Extremum { none, max, min };
+
 struct Measurement {
     std::string name;
     bool when = false;
+    Extremum extremum = Extremum::none;
     Crossing trigger;
     Crossing target;
     int line = 0;

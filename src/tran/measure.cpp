@@ -1,5 +1,7 @@
 #include "tran/measure.h"
 
+#include <algorithm>
+
 #include <cstdio>
 #include <stdexcept>
 
@@ -116,6 +118,14 @@ std::vector<MeasuredValue> measure(const spice::Deck& deck, const Result& result
 {
     std::vector<MeasuredValue> values;
     for (const auto& measurement : deck.measurements) {
+        if (measurement.extremum != spice::Extremum::none) {
+            std::vector<double> voltages = result.node_voltage(measurement.trigger.node);
+            bool highest = measurement.extremum == spice::Extremum::max;
+            double extreme = highest ? *std::max_element(voltages.begin(), voltages.end())
+                                     : *std::min_element(voltages.begin(), voltages.end());
+            values.push_back({measurement.name, extreme});
+            continue;
+        }
         double trigger = find(deck, result, measurement, measurement.trigger);
         if (measurement.when) {
             values.push_back({measurement.name, trigger});

@@ -34,7 +34,8 @@ public:
     std::string measurement;
 };
 
-// every .meas of the deck, in deck order, in seconds
+// every .meas of the deck, in deck order, in seconds, or in volts for max
+// and min, which are taken over every accepted point
 std::vector<MeasuredValue> measure(const spice::Deck& deck, const Result& result);
 
 }

@@ -3,6 +3,8 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -139,5 +141,45 @@ TEST(Measure, MissingCrossingNamesMeasurementNodeAndCount)
                              "2 on cross 1 (0 found)");
 }
 
+
+// the node follows a step to 1 V and then one to -0.5 V; max and min are
+// its extreme samples
+TEST(MeasureExtremes, MaxAndMinOverEveryAcceptedPoint)
+{
+    spice::Deck deck = spice::read_spice_text("extremes\n"
+                                              "vin in 0 pwl(0 0 10p 0 20p 1 100p 1 110p -0.5)\n"
+                                              "r1 in n1 1k\n"
+                                              "c1 n1 0 1f\n"
+                                              ".tran 1p 200p\n"
+                                              ".meas tran peak MAX v(n1)\n"
+                                              ".meas tran trough min v(n1)\n"
+                                              ".end\n",
+                                              "extremes.sp");
+    ASSERT_EQ(deck.measurements.size(), 2u);
+    EXPECT_EQ(deck.measurements[0].extremum, spice::Extremum::max);
+    EXPECT_EQ(deck.measurements[1].extremum, spice::Extremum::min);
+
+    tran::Result result = tran::run_transient(deck, tran::Settings{});
+    auto values = tran::measure(deck, result);
+    auto voltages = result.node_voltage(deck.circuit.find_node("n1"));
+    double highest = voltages.front(), lowest = voltages.front();
+    for (double voltage : voltages) {
+        highest = std::max(highest, voltage);
+        lowest = std::min(lowest, voltage);
+    }
+    ASSERT_EQ(values.size(), 2u);
+    EXPECT_EQ(values[0].value, highest);
+    EXPECT_EQ(values[1].value, lowest);
+    EXPECT_GT(highest, 0.999);
+    EXPECT_LT(lowest, -0.49);
+}
+
+TEST(MeasureExtremes, MissingOrUnknownNodeFails)
+{
+    for (const char* card : {".meas tran peak max", ".meas tran peak max v(nowhere)", ".meas tran peak max v(n1) rise=1"}) {
+        std::string text = std::string("extremes\nvin n1 0 1\nr1 n1 0 1k\n.tran 1p 10p\n") + card + "\n.end\n";
+        EXPECT_THROW(spice::read_spice_text(text, "extremes.sp"), mna::InputError) << card;
+    }
+}
 }
 }

@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -93,4 +94,47 @@ TEST(WorstCrossing, EmptyListFails)
 }
 
 }
+}
+
+// a 1.65 V rail and an ngspice peak of 2.45 V: 0.8 V past the rail, 40 mV allowed
+TEST(ComparePeak, ShareOfTheExcursionPastTheRail)
+{
+    auto error = windowfit::measure::compare_peak("peak_n1", 2.47, 2.45, 1.65, "deck");
+    EXPECT_NEAR(error.share, 0.5, 1e-9);
+    EXPECT_NEAR(windowfit::measure::compare_peak("peak_n1", 2.43, 2.45, 1.65, "deck").share, 0.5, 1e-9);
+
+    // a trough 0.6 V below ground allows 30 mV
+    EXPECT_NEAR(windowfit::measure::compare_peak("trough_n1", -0.57, -0.6, 0.0, "deck").share, 1.0, 1e-9);
+}
+
+TEST(ComparePeak, JustInsideAndJustPastTheBound)
+{
+    EXPECT_LT(windowfit::measure::compare_peak("peak", 2.45 + 0.0399, 2.45, 1.65, "deck").share, 1);
+    EXPECT_GT(windowfit::measure::compare_peak("peak", 2.45 + 0.0401, 2.45, 1.65, "deck").share, 1);
+    EXPECT_GT(windowfit::measure::compare_peak("peak", 2.45 - 0.0401, 2.45, 1.65, "deck").share, 1);
+}
+
+// a peak that barely leaves the rail is held to the 10 mV floor
+TEST(ComparePeak, FloorRulesForSmallExcursions)
+{
+    EXPECT_NEAR(windowfit::measure::compare_peak("peak", 1.705, 1.70, 1.65, "deck").share, 0.5, 1e-9);
+    EXPECT_GT(windowfit::measure::compare_peak("peak", 1.7101, 1.70, 1.65, "deck").share, 1);
+}
+
+TEST(ComparePeak, NonFiniteValueFails)
+{
+    EXPECT_THROW(windowfit::measure::compare_peak("peak", NAN, 2.0, 1.65, "deck"), std::runtime_error);
+    EXPECT_THROW(windowfit::measure::compare_peak("peak", 2.0, INFINITY, 1.65, "deck"), std::runtime_error);
+}
+
+TEST(WorstPeak, LargestShareInEitherOrderAndFirstOfEqual)
+{
+    using windowfit::measure::PeakError;
+    std::vector<PeakError> rows{{"a", 0, 0, 0, 0.2}, {"b", 0, 0, 0, 0.7}};
+    EXPECT_EQ(windowfit::measure::worst_peak(rows).name, "b");
+    std::swap(rows[0], rows[1]);
+    EXPECT_EQ(windowfit::measure::worst_peak(rows).name, "b");
+    rows = {{"first", 0, 0, 0, 0.5}, {"second", 0, 0, 0, 0.5}};
+    EXPECT_EQ(windowfit::measure::worst_peak(rows).name, "first");
+    EXPECT_THROW(windowfit::measure::worst_peak({}), std::runtime_error);
 }

@@ -20,7 +20,7 @@ RAMPS_PS = {"fast": 10, "slow": 400}
 # time from one input edge to the next at tt, long enough for the last stage to settle
 HALF_PERIOD_PS = {"fast": 1000, "slow": 2500}
 
-# full-swing edge that drives an inv_4 output past the rails at ff_100C_1v65
+# full-swing edge that drives an inv_4 output past both rails
 OVERSHOOT_EDGE_PS = 1.25
 
 # stage cell, load cell, loads on each stage
@@ -109,6 +109,8 @@ def overshoot_deck(corner):
         f".tran 1p {number(2 * half_period_ps)}p",
     ]
     lines += stage_measurements(supply, 1)
+    lines.append(".meas tran peak_n1 MAX v(n1)")
+    lines.append(".meas tran trough_n1 MIN v(n1)")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -122,7 +124,7 @@ def decks():
                 written[f"{corner}/{stem}.sp"] = chain_deck(corner, stage_cell, load_cell, loads, ramp_name)
         written[f"{corner}/inv1_chain20_fast.sp"] = chain_deck(corner, "inv_1", "inv_1", 0, "fast",
                                                                stages=LONG_STAGES, stop_ps=2200 * CORNERS[corner][1])
-    written["ff_100C_1v65/inv4_overshoot.sp"] = overshoot_deck("ff_100C_1v65")
+        written[f"{corner}/inv4_overshoot.sp"] = overshoot_deck(corner)
     return written
 
 
