@@ -77,8 +77,8 @@ Review of the plan
        ``tests/faults/process_from_header.patch`` takes tt at every corner;
        with signoff's own corner header on ngspice's side the chain bench at
        ss_100C_1v40 gave a worst share of 4.8 against 0.30 (runs by hand of
-       commit 1984a0a), and ``signoff run`` holds it to spec row
-       ``chain_crossing_error``.
+       the working tree just before commit 1984a0a), and ``signoff run``
+       holds it to spec row ``chain_crossing_error``.
    * - R4
      - At ff_100C_1v65 with a 1.25 ps clock edge, pinv_6's output swings to
        2.12 V and -0.40 V, past a table of -0.1 to 1.75 V.
@@ -462,7 +462,7 @@ in the last column is in ``tests/unit/``.
        at 7e-14 C switches error control off for femtofarad nodes.
      - medium
      - The manual gives the tolerance as a formula. The code was already
-       reltol max(|q|, chgtol).
+       ``reltol max(|q|, chgtol)``.
      - ``TransientHand.StepIntoRcCrossesHalfAtRcLn2``,
        ``TransientHand.SlowRampFromTimeZero``.
    * - T7
@@ -561,7 +561,7 @@ chains against ngspice on the kit's models.
        grid ends. Held there, the ff_100C_1v65 inv_4 on a 1.25 ps edge swings
        past the junction axis at 6 accepted points, and the chain bench's
        worst share at that corner rises from 0.33 to 0.71 (runs by hand of
-       commit 1984a0a).
+       the working tree just before commit 1984a0a).
      - ``signoff run``: ``clamped_device_tables`` against spec row
        ``chain_outside_points``; ``command.tran_overshoot_inside_the_tables``
        would also fail.
@@ -590,6 +590,87 @@ The reviewer found sound: the p-channel charge sign, junction charge left
 out of ``qd`` and ``qb``, the current and charge accuracy of the grid at tt,
 ss and ff (at most 3.6% in subthreshold and 0.1% above 1 V), an operating
 point of the 20-stage chain from all nodes at zero in 9 to 13 iterations,
-and a bench resolution well below 2 ps. The chain operating point did not
-converge as the reviewer's model predicted in windowfit itself; that case
-is row B2 below.
+and a bench resolution well below 2 ps. In windowfit itself the 20-stage
+chain first found no operating point: read from the source named on the
+card, the kit's reversed pull-down channels gave a negative conductance, and
+at ss_100C_1v40 a supply held only by leakage left a false near-zero pivot.
+The fixes (the reference terminal, the row scaling and gmin stepping) were
+given to the second review below.
+
+Second review of corners, device tables and chains
+--------------------------------------------------
+
+The refinement under review adds to the first: overlap charges from
+``cgso``, ``cgdo`` and ``cgbo``, a 1 V margin, ``m`` alone as the
+multiplier, ngspice's ``hsa`` mode in every run, tables read from the
+terminal the body is tied to, gmin stepping, rows scaled before every
+factorisation, and the chain bench with signoff's own corner header on
+ngspice's side and its two faults. The reviewer read only the
+specification, the plan and the two refinements, and backed each finding
+with short ngspice-45 runs and models of the rules, which are not
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C9
+     - Clamping every device at the rails with behavioural sources left an
+       inv_4 on a 1.25 ps edge at ff_100C_1v65 at 2.48 V and -0.84 V, inside
+       the gate and drain axes, so the outside-points row cannot catch the
+       clamped-table fault, and delays move at most 0.72 of the bound.
+     - high
+     - In windowfit the planted patch swings that output past the junction
+       axis at 6 accepted points (row C6), so the gate row does catch it.
+       The peak comparison the reviewer proposed is built, but it misses
+       without any fault, so it is a stretch row and a listed miss until it
+       passes, and no fault can be aimed at it.
+     - ``signoff run``: ``clamped_device_tables`` against
+       ``chain_outside_points``. Stretch row ``chain_peak_error``, worst
+       1.86 at tt_025C_1v80; ``miss:chain:overshoot-peak``.
+   * - C10
+     - The chain decks carry their supply as a number, so a supply read
+       wrongly for the corner (1.80 V for 1.65 V moves stage delays by 7% to
+       15%) changes nothing that the bench compares.
+     - medium
+     - The bench refuses a deck whose source ``vdd`` is not the supply
+       windowfit read for the corner. No supply fault is planted: a wrong
+       supply stops the bench with an error, which is no catch, and the
+       catch by a figure comes with the library, which signoff simulates at
+       its own supply.
+     - ``command.bench_chain_supply_not_the_corners``. Not built:
+       ``plan:library-writer``.
+   * - C11
+     - With ``.tran 1p`` the step never leaves its cap, so the chain bench
+       would pass a solver that ignores its error estimate; at a 50 ps cap
+       with the estimate off, ngspice's stage 4 moves by 13%.
+     - medium
+     - The 20-stage chain runs a second time with windowfit's maximum step
+       at 20 ps, so that the error estimate sets the step, and is compared
+       with ngspice's run at 1 ps. No fault that ignores the estimate is
+       planted.
+     - Spec row ``chain_coarse_error``: worst 0.55, 0.96 and 0.54 of the
+       bound at tt, ss and ff (the CI run of 3fd9938); ngspice's own run
+       at a 20 ps cap is 2.7 and 4.1 of the bound off its 1 ps run at tt and
+       ff (runs by hand).
+   * - C12
+     - The pivot rule can call a matrix singular from gain alone: a 20-stage
+       chain linearised at mid-rail has a smallest pivot ratio of 2.4e-19.
+     - low
+     - Not changed. In the operating point such a report starts gmin
+       stepping. In a transient it ends the run with an error naming the
+       unknown, and no chain deck has shown one since the rows were scaled.
+     - ``windowfit bench chain`` at three corners.
+
+The reviewer found sound: overlap charge read from ``cgso`` and ``cgdo``
+holds the fringing term and follows the p-channel device's bias-dependent
+overlap within 1.9e-5; the kit's devices are exactly symmetric under an
+exchange of source and drain, gmin currents included, so the frame of a
+device tied to neither side flips without a jump; ``m`` and ``mult`` as
+read; gmin stepping settles dfxtp_1 in a stable state; the chain windows at
+every corner; and a sweep of 12 nfet geometries in 95 s at tt.

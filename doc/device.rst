@@ -69,8 +69,9 @@ and holds its own sources, cell instances and ``.meas`` cards. The reader
 flattens ``.subckt`` definitions with dotted names: element ``x0`` of
 instance ``x1`` becomes ``x1.x0``, and its internal node ``a_113_47#``
 becomes ``x1.a_113_47#``, as ngspice names them. Definitions are stored
-unexpanded, so the whole kit netlist is read in about 30 ms and only the
-cells instantiated are checked.
+unexpanded, and only the cells instantiated are checked, so the whole kit
+netlist is read quickly and its cells that nobody uses may hold cards that
+windowfit does not read.
 
 An ``X`` card that names an undefined subcircuit whose name starts with
 ``sky130_fd_pr__`` and holds ``nfet`` or ``pfet``, or an ``M`` card that
@@ -128,7 +129,8 @@ node into that terminal. A ``.control`` loop steps the body, and a nested
 Every axis holds 0 V, and its ends are rounded outward to whole steps. The
 1 V margin beyond each rail covers the overshoot of fast edges: an inv_4
 driven by a 1.25 ps edge at ff_100C_1v65 swings its output to 2.53 V and
--0.85 V in ngspice, and a pfet of dfxtp_1 sees vbs = -0.514 V at tt.
+-0.85 V in ngspice (the run recorded in ``tests/cases/overshoot``), and a
+pfet of dfxtp_1 sees vbs = -0.514 V at tt (design review, row C2).
 
 The bias table holds the drain, gate and body currents and the BSIM4
 charges ``qg``, ``qd`` and ``qb`` (the source's are minus their sums), read
@@ -273,7 +275,96 @@ ngspice value or 2 ps, whichever is larger, and of the solver's design target,
      - a 1.25 ps full-swing edge
 
 Every deck has ``.tran 1p``, so both simulators step at most 1 ps. The decks
-at ss_100C_1v40 run 2.5 times as long as at the other corners. Under
-signoff, ngspice's side includes signoff's own header of the corner
-(``--reference-header $SIGNOFF_HEADER``) in place of windowfit's ``.lib``
-line and ``.temp``.
+at ss_100C_1v40 run 2.5 times as long as at the other corners. Each deck's
+supply is its source ``vdd``, which must equal the supply windowfit read for
+the corner. Under signoff, ngspice's side includes signoff's own header of
+the corner (``--reference-header $SIGNOFF_HEADER``) in place of windowfit's
+``.lib`` line and ``.temp``.
+
+Besides the stage delays and slews, the bench prints three more figures:
+
+* The peak and trough of the ``inv4_overshoot`` output, driven past both
+  rails, against ngspice's, as a share of the project's own bound of 5% of
+  ngspice's excursion past the rail or 10 mV, whichever is larger.
+* The 20-stage chain run again with windowfit's maximum step at 20 ps
+  (``--coarse-step``), so that the truncation-error estimate rather than the
+  1 ps cap sets the step, against ngspice's run at 1 ps, as a share of the
+  5%-or-2 ps bound.
+* The time of windowfit's transient of the 20-stage chain over ngspice's
+  ``Transient analysis time`` (``.options acct``) for the same deck, and the
+  same ratio for the coarse run.
+
+Results
+-------
+
+The figures below are from the signoff run inside ``.ci/run`` on a fresh
+clone of commit 3fd9938 with an empty cache, on the 8-core development
+machine, where the three corners ran at once. Each share is of the bound
+named; 1 is at the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v40
+     - ff_100C_1v65
+   * - delays and slews compared
+     - 276
+     - 276
+     - 276
+   * - worst share of 5% or 2 ps
+     - 0.28 (``delay_n20_fall``)
+     - 0.30 (``slew_n20_fall``)
+     - 0.33 (``delay_n20_fall``)
+   * - worst share of 3.75% or 1.5 ps
+     - 0.38
+     - 0.40
+     - 0.44
+   * - points outside the tables
+     - 0
+     - 0
+     - 0
+   * - coarse run, worst share of 5% or 2 ps
+     - 0.55
+     - 0.96
+     - 0.54
+   * - peak past the upper rail, windowfit against ngspice
+     - 2.714 V against 2.636 V (1.86)
+     - 2.169 V against 2.132 V (1.00)
+     - 2.600 V against 2.528 V (1.64)
+   * - trough past ground, windowfit against ngspice
+     - -0.863 V against -0.812 V
+     - -0.702 V against -0.674 V
+     - -0.892 V against -0.852 V
+   * - 20-stage chain, windowfit over ngspice, same deck
+     - 0.85 (356 against 420 ms)
+     - 0.99 (768 against 775 ms)
+     - 0.70 (297 against 426 ms)
+   * - coarse run over ngspice at 1 ps
+     - 0.30
+     - 0.16
+     - 0.19
+
+Every delay and slew is inside the specification's bound and the design
+target at all three corners, with no point outside the tables. Two figures
+fall short of their goals and stand on ``signoff/pending``:
+
+* The peak past the rail on a 1.25 ps edge is 37 to 77 mV higher than
+  ngspice's, past the project's bound at tt and ff and at it at ss
+  (``miss:chain:overshoot-peak``). A single pfet_01v8_hvt pushed below
+  ground through its gate agrees with ngspice within 2 mV on 5 ps and 20 ps
+  edges and is 51 mV deeper on a 1.25 ps edge (runs by hand during the work
+  on commit 637851f). The tables hold no internal series or body
+  resistance of the kit's device, which could damp so fast an edge; that is
+  not confirmed.
+* windowfit takes 0.7 to 1.0 times ngspice's transient time for the same
+  deck, against a goal of one tenth (``plan:tran:chain-speed``). At a 20 ps
+  maximum step it takes 0.16 to 0.30 of ngspice's 1 ps run and stays inside
+  the bound. Table lookups take about half of windowfit's time (a perf
+  profile by hand).
+
+The faults planted against this part are caught in the same run: the
+tables held at the rails (``clamped_device_tables``) by
+``chain_outside_points``, and the model section taken as tt at every corner
+(``process_from_header``) by ``chain_crossing_error``.

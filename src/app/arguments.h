@@ -1,8 +1,12 @@
 #pragma once
 
+#include "mna/circuit.h"
+
 #include <boost/program_options.hpp>
 
+#include <algorithm>
 #include <cstdio>
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -25,6 +29,22 @@ inline std::string figure(double value, int digits = 3)
     char text[32];
     std::snprintf(text, sizeof text, "%.*g", digits, value);
     return text;
+}
+
+// the .sp decks of a bench folder in name order; a missing or empty folder
+// is an error naming it
+inline std::vector<std::filesystem::path> decks_in(const std::filesystem::path& folder)
+{
+    if (!std::filesystem::is_directory(folder))
+        throw mna::InputError({folder.string(), 0}, "no such folder of decks");
+    std::vector<std::filesystem::path> decks;
+    for (const auto& entry : std::filesystem::directory_iterator(folder))
+        if (entry.path().extension() == ".sp")
+            decks.push_back(entry.path());
+    std::sort(decks.begin(), decks.end());
+    if (decks.empty())
+        throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
+    return decks;
 }
 
 }

@@ -59,16 +59,7 @@ int bench_dc(const std::vector<std::string>& arguments)
 
     fs::path folder = values["dir"].as<std::string>();
     fs::path runs = fs::path(values["runs"].as<std::string>()) / "dc";
-    if (!fs::is_directory(folder))
-        throw mna::InputError({folder.string(), 0}, "no such folder of decks");
-
-    std::vector<fs::path> decks;
-    for (const auto& entry : fs::directory_iterator(folder))
-        if (entry.path().extension() == ".sp")
-            decks.push_back(entry.path());
-    std::sort(decks.begin(), decks.end());
-    if (decks.empty())
-        throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
+    std::vector<fs::path> decks = decks_in(folder);
 
     measure::HandValues hand;
     fs::path hand_file = folder / "hand.toml";

@@ -139,15 +139,7 @@ int bench_tran(const std::vector<std::string>& arguments)
 
     fs::path folder = values["dir"].as<std::string>();
     fs::path runs = fs::path(values["runs"].as<std::string>()) / "tran";
-    if (!fs::is_directory(folder))
-        throw mna::InputError({folder.string(), 0}, "no such folder of decks");
-    std::vector<fs::path> decks;
-    for (const auto& entry : fs::directory_iterator(folder))
-        if (entry.path().extension() == ".sp")
-            decks.push_back(entry.path());
-    std::sort(decks.begin(), decks.end());
-    if (decks.empty())
-        throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
+    std::vector<fs::path> decks = decks_in(folder);
 
     std::vector<measure::CrossingError> everything;
     std::map<std::string, Compared> timed;
@@ -194,20 +186,6 @@ int bench_tran(const std::vector<std::string>& arguments)
               << " s, ngspice " << seconds(mesh_run.errors.front().ngspice) << " s\n";
     print_speed("mesh", mesh_run);
     return 0;
-}
-
-std::vector<fs::path> decks_in(const fs::path& folder)
-{
-    if (!fs::is_directory(folder))
-        throw mna::InputError({folder.string(), 0}, "no such folder of decks");
-    std::vector<fs::path> decks;
-    for (const auto& entry : fs::directory_iterator(folder))
-        if (entry.path().extension() == ".sp")
-            decks.push_back(entry.path());
-    std::sort(decks.begin(), decks.end());
-    if (decks.empty())
-        throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
-    return decks;
 }
 
 // a chain deck's supply is its source vdd, written from the corner's name;

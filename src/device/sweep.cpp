@@ -432,34 +432,29 @@ std::string sweep_deck(const kit::Pdk& pdk, const kit::Corner& corner, const std
     deck << "destroy all\n";
     deck << "end\n";
 
+    // one-dimensional sweeps, each written and dropped at once
+    auto sweep_alone = [&](const std::string& source, const Axis& axis, const std::vector<std::string>& vectors) {
+        deck << "dc " << sweep_text(source, axis) << "\n";
+        deck << "write " << sweep_raw_name << " " << joined(vectors) << "\n";
+        deck << "destroy all\n";
+    };
+
     deck << "alter vdrain dc = 0\n";
     deck << "alter vgate dc = 0\n";
-    if (n_channel) {
-        deck << "dc " << sweep_text("vbodyn", axes.n_junction) << "\n";
-        deck << "write " << sweep_raw_name << " " << joined(junction_vectors(geometries, 1)) << "\n";
-        deck << "destroy all\n";
-    }
-    if (p_channel) {
-        deck << "dc " << sweep_text("vbodyp", axes.p_junction) << "\n";
-        deck << "write " << sweep_raw_name << " " << joined(junction_vectors(geometries, -1)) << "\n";
-        deck << "destroy all\n";
-    }
+    if (n_channel)
+        sweep_alone("vbodyn", axes.n_junction, junction_vectors(geometries, 1));
+    if (p_channel)
+        sweep_alone("vbodyp", axes.p_junction, junction_vectors(geometries, -1));
 
-    // overlap capacitances against the gate alone, over the junction's span
+    // overlap capacitances against the gate alone
     if (n_channel)
         deck << "alter vbodyn dc = 0\n";
     if (p_channel)
         deck << "alter vbodyp dc = 0\n";
-    if (n_channel) {
-        deck << "dc " << sweep_text("vgate", axes.overlap) << "\n";
-        deck << "write " << sweep_raw_name << " " << joined(overlap_vectors(geometries, 1)) << "\n";
-        deck << "destroy all\n";
-    }
-    if (p_channel) {
-        deck << "dc " << sweep_text("vgate", axes.overlap) << "\n";
-        deck << "write " << sweep_raw_name << " " << joined(overlap_vectors(geometries, -1)) << "\n";
-        deck << "destroy all\n";
-    }
+    if (n_channel)
+        sweep_alone("vgate", axes.overlap, overlap_vectors(geometries, 1));
+    if (p_channel)
+        sweep_alone("vgate", axes.overlap, overlap_vectors(geometries, -1));
     deck << "quit\n";
     deck << ".endc\n";
     deck << ".end\n";
