@@ -184,6 +184,74 @@ TEST(TableTransistor, PointsOutsideTheGridAreCounted)
     EXPECT_LT(past.outside_points, past.accepted);
 }
 
+// a table that is not symmetric under an exchange of drain and source
+// shows which terminal it was read from: k vgs vds read from the source, and
+// k (vgs - vds) vds, in the card's own terms, read from the drain
+TEST(TableTransistor, ReadFromTheTerminalTheBodyIsTiedTo)
+{
+    const double k = 1e-4;
+    Table table = sampled({[&](double vgs, double vds, double) { return k * vgs * vds; }, zero(), zero(), zero(),
+                           zero(), zero()});
+    auto drain_voltage = [&](const std::string& body) {
+        Deck deck = windowfit::spice::read_spice_text("channel read from one side\n"
+                                                      "vg g 0 0.8\n"
+                                                      "vs s 0 0.2\n"
+                                                      "vin in 0 0.6\n"
+                                                      "r1 in d 1k\n"
+                                                      ".tran 1p 20p\n"
+                                                      ".end\n",
+                                                      "frame");
+        add_transistor(deck, "d", "g", "s", body);
+        Result result = run_transient(deck, Settings{}, DeviceTables{&table});
+        return result.node_voltage(deck.circuit.find_node("d")).back();
+    };
+
+    // body on the source: (0.6 - vd) / 1k = k (0.6) (vd - 0.2), so vd = 0.2 + 0.4 / 1.06
+    EXPECT_NEAR(drain_voltage("s"), 0.2 + 0.4 / 1.06, 1e-6);
+
+    // body on the drain: (0.6 - vd) / 1k = k (0.8 - vd) (vd - 0.2), the root in
+    // (0.2, 0.6) of vd^2 - 11 vd + 6.16 = 0
+    double root = (11 - std::sqrt(11.0 * 11.0 - 4 * 6.16)) / 2;
+    EXPECT_NEAR(drain_voltage("d"), root, 1e-6);
+
+    // body on neither side, drain pulled below the source: the channel runs
+    // from the drain, so -vd / 1k = -k (0.8 - vd) (0.2 - vd), the root of
+    // vd^2 - 11 vd + 0.16 = 0; read from the source it would be 0.12 / 10.6
+    Deck deck = windowfit::spice::read_spice_text("channel run backwards\n"
+                                                  "vg g 0 0.8\n"
+                                                  "vs s 0 0.2\n"
+                                                  "r1 0 d 1k\n"
+                                                  ".tran 1p 20p\n"
+                                                  ".end\n",
+                                                  "frame");
+    add_transistor(deck, "d", "g", "s", "0");
+    Result result = run_transient(deck, Settings{}, DeviceTables{&table});
+    EXPECT_NEAR(result.node_voltage(deck.circuit.find_node("d")).back(), (11 - std::sqrt(121 - 0.64)) / 2, 1e-6);
+}
+
+// a channel that conducts only past 0.25 V leaves node d with no conductance
+// at the zero guess, so the first operating-point solve is singular
+TEST(TableTransistor, GminSteppingStartsAnOperatingPointThatPlainNewtonCannot)
+{
+    Table table = sampled({[](double, double vds, double) { return vds > 0.25 ? 1e-4 * (vds - 0.25) : 0.0; }, zero(),
+                           zero(), zero(), zero(), zero()});
+    auto run = [&](int shunt_steps) {
+        Deck deck = windowfit::spice::read_spice_text("current into a dead channel\n"
+                                                      "i1 0 d 1u\n"
+                                                      ".tran 1p 5p\n"
+                                                      ".end\n",
+                                                      "dead");
+        add_transistor(deck, "d", "0", "0", "0");
+        Settings settings;
+        settings.shunt_steps = shunt_steps;
+        return run_transient(deck, settings, DeviceTables{&table}).node_voltage(deck.circuit.find_node("d")).front();
+    };
+    double settled = run(Settings{}.shunt_steps);
+    EXPECT_GT(settled, 0.25);
+    EXPECT_LT(settled, 0.5);
+    EXPECT_THROW(run(0), windowfit::tran::ConvergenceError);
+}
+
 TEST(TableTransistor, MissingTableIsAnError)
 {
     Deck deck = windowfit::spice::read_spice_text(rc_text, "rc");
