@@ -359,7 +359,9 @@ fall short of their goals and stand on ``signoff/pending``:
   resistance of the kit's device, which could damp so fast an edge; that is
   not confirmed.
 * windowfit takes 0.7 to 1.0 times ngspice's transient time for the same
-  deck, against a goal of one tenth (``plan:tran:chain-speed``). At a 20 ps
+  deck, against a goal of one tenth (``plan:tran:chain-speed``). The ratios
+  move with the load of the machine: the CI run of 761ea7b, on the same
+  sources of the solver, gave 0.87, 1.02 and 1.18. At a 20 ps
   maximum step it takes 0.16 to 0.30 of ngspice's 1 ps run and stays inside
   the bound. Table lookups take about half of windowfit's time (a perf
   profile by hand).
