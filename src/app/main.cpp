@@ -1,4 +1,6 @@
+#include "app/characterise.h"
 #include "app/commands.h"
+#include "app/mapping.h"
 
 #include <exception>
 #include <iostream>
@@ -18,7 +20,13 @@ const char* usage = R"(usage: windowfit COMMAND [ARGUMENTS]
   bench recursion           fixed-step RC ladders against the exact recursion
   bench chain DIR --corner C
                             inverter chains of DIR/C against ngspice at corner C
+  characterise CONFIG [--corner C ...]
+                            the sample library of CONFIG at its corners
   pending check FILE        rows that may not stand on the pending list
+  map LIBERTY DESIGN --top NAME [--work D]
+                            yosys maps the design onto the library's cells;
+                            fails on a cell outside the library, a cell
+                            function unlike the kit's or an unproven equivalence
 )";
 
 }
@@ -42,6 +50,10 @@ int main(int argc, char** argv)
             return windowfit::app::command_pending(arguments);
         if (command == "tran")
             return windowfit::app::command_tran(arguments);
+        if (command == "characterise")
+            return windowfit::app::command_characterise(arguments);
+        if (command == "map")
+            return windowfit::app::command_map(arguments);
         if (command == "help" || command == "--help" || command == "-h") {
             std::cout << usage;
             return 0;

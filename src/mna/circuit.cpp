@@ -70,6 +70,11 @@ const std::vector<Element>& Circuit::elements() const
     return elements_;
 }
 
+void Circuit::set_value(int element, Rational value)
+{
+    elements_.at(static_cast<size_t>(element)).value = std::move(value);
+}
+
 bool Circuit::linear() const
 {
     for (const auto& element : elements_)

@@ -82,6 +82,9 @@ public:
     void add(Element element);
     const std::vector<Element>& elements() const;
 
+    // a new value for one element, as a bench sets a load or a source level
+    void set_value(int element, Rational value);
+
     // voltage sources in netlist order, each with a branch-current unknown
     int branch_count() const;
     int unknown_count() const;

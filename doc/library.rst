@@ -1,0 +1,106 @@
+Sample library
+==============
+
+``windowfit characterise config/sample.toml`` writes one Liberty library a
+corner of four sky130_fd_sc_hd cells, inv_1, inv_4, nand2_1 and dfxtp_1, at
+tt_025C_1v80, ss_100C_1v40 and ff_100C_1v65. Every delay, transition and pin
+capacitance comes from windowfit's transient solver on the corner's device
+tables, run on the kit's plain SPICE netlist of the cell. The kit's Liberty
+of the corner is read for its header and for the index values of its tables,
+never for a table value. signoff then simulates the libraries again in
+ngspice with its liberty, logic, arcs and reference checks.
+
+Configuration
+-------------
+
+``config/sample.toml`` names the library, its corners and its output folder
+(``build/lib``), and states each cell in the project's own terms: its input
+pins, its outputs with their Liberty functions, the flip-flop group of
+dfxtp_1, and the arcs with their timing sense and type. An arc may give the
+levels of the inputs that do not switch (nand2_1's side input sits at 1), and
+a clocked arc names its data pin. For dfxtp_1 the configuration also names the
+nodes of the slave latch and the level each holds when Q is high, from which
+the starting state of a run is set. A configuration error names the file and
+line.
+
+Header
+------
+
+The header of the kit's ``sky130_fd_sc_hd__CORNER.lib`` gives the units
+(1 ns, 1 pF), the input and output thresholds (50%), the slew thresholds
+(20% and 80%), the slew derate (1.0), the templates and their variable order,
+and the operating conditions. A missing ``slew_derate_from_library`` takes
+Liberty's default of 1.0, which the parsed header records as not given; every
+other missing or garbled header item is an error naming the file and line.
+The kit's templates hold placeholder indices (``del_1_7_7`` is 1 to 7), so the
+index values of each table are taken from the cell's own table group in the
+kit's file.
+
+Measurement
+-----------
+
+Each input edge is a straight ramp of the full swing, lasting the table's
+transition times the derate divided by the distance between the slew
+thresholds; a transition of 0.01 ns is a 16.7 ps ramp. The output carries an
+ideal capacitor of the table's load. VPWR and VPB are on the corner's supply,
+VGND and VNB on ground. The delay runs from the input's 50% point to the
+output's, and the transition is the time between the output's 20% and 80%
+points divided by the derate.
+
+A first run with a 20 ps maximum step finds when the output has settled. The
+measuring run then steps at most 1 ps, the step the inverter-chain bench
+holds to the bound, or for slow edges a two-hundredth of the shorter of the
+input ramp and the output's swing, up to 10 ps. A run with any point outside
+the device tables stops the characterisation.
+
+dfxtp_1's clock-to-output arc is measured on a rising clock edge with D held
+at the new value. The slave latch and Q start at the other value, held by
+``.ic`` during the operating point with the clock low and released for the
+transient, so one run needs no earlier clock pulse.
+
+An input's capacitance is the charge drawn from its source over a 0.05 ns
+edge and its settling, divided by the supply, for a rising and a falling
+edge, with the other inputs at the levels of the arc from that input
+(dfxtp_1: CLK with D low, D with CLK low). The pin's ``capacitance`` is the
+mean of the two.
+
+Grids
+-----
+
+Each table starts from the kit's index values and gains points until the
+solver's value at the centre of every two-axis interval lies within 1.25% or
+0.5 ps, whichever is larger, of the bilinear interpolation of the interval's
+corners, for the delay and the transition alike. A centre that misses halves
+its interval on the axis along which the interval's edges bend more, and on
+both axes when both edges miss, for at most four rounds; a table that still
+misses is an error. Together with the solver's design target of 3.75% or
+1.5 ps, the specification's 5% or 2 ps then holds between grid points as at
+them. The delay and transition tables of one output edge share a grid. Each
+table refers to a template of its own size (``windowfit_N_M``) with the kit
+template's variables, because a refined table outgrows the kit's. Each input's
+``max_transition`` is its last characterised transition, and each output's
+``max_capacitance`` its last load. The area is the cell's ``SIZE`` in the
+kit's LEF.
+
+What the library leaves out
+---------------------------
+
+The libraries hold no leakage or internal power yet, and dfxtp_1 has no
+setup and hold, which come with the bisection. Both are stated in a comment
+of each library and stand on ``signoff/pending``.
+
+Mapping
+-------
+
+``windowfit map LIBRARY DESIGN --top NAME`` maps a design with Yosys
+(``synth``, ``dfflibmap`` and ``abc -liberty``) onto a written library, and
+fails unless every mapped cell is a cell of the library and the mapped
+netlist is proven equivalent to the design. The proof takes each cell's
+function from the kit's own Liberty, so that a wrong function in a written
+library is not proven against itself, and runs after ``clk2fflogic``, so that
+a flip-flop on the wrong edge fails. ABC refuses a library of fewer than three
+cell classes, and the sample library has two (inverter and NAND), so ABC
+reads a copy with a buffer of area 10^6 added; the check fails if that
+buffer appears in a mapped netlist. ``.ci/run`` maps
+``tests/cases/mapping/counter_nand.v``, a 3-bit counter with an enable and a
+registered NAND, onto each library it has written.

@@ -1,0 +1,10 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace windowfit::app {
+
+int command_characterise(const std::vector<std::string>& arguments);
+
+}

@@ -1,0 +1,4 @@
+time_unit : "1ns" ;
+library (late) {
+    voltage_unit : "1V" ;
+}

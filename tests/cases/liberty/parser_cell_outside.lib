@@ -1,0 +1,3 @@
+cell (alone) {
+    area : 1 ;
+}

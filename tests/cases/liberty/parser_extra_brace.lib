@@ -1,0 +1,6 @@
+library (extra) {
+    cell (first) {
+        area : 1 ;
+    }
+    }
+}

@@ -1,0 +1,3 @@
+library (no_value) {
+    time_unit : ;
+}

@@ -1,0 +1,4 @@
+library (open_parenthesis) {
+    time_unit : "1ns" ;
+    technology ("cmos" ;
+}
