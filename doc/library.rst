@@ -85,6 +85,14 @@ kit's LEF.
 What the library leaves out
 ---------------------------
 
+A cell whose runs fail (a point outside the device tables, an output that
+does not switch) or whose grid still misses after four rounds is left out of
+its corner's library, and the run lists it in ``left_out.txt`` beside the
+library as ``windowfit:liberty:CELL/CORNER/present`` with what it missed by.
+``windowfit pending left-out signoff/pending build/lib/*/left_out.txt`` fails
+when those parts differ from the ones ``signoff/pending`` lists, and
+``.ci/run`` calls it after the characterisation.
+
 The libraries hold no leakage or internal power yet, and dfxtp_1 has no
 setup and hold, which come with the bisection. Both are stated in a comment
 of each library and stand on ``signoff/pending``.

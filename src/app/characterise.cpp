@@ -106,313 +106,325 @@ SampleConfig read_config(const std::string& file)
     config.file = file;
     toml::table root;
     try {
-        root = toml::parse_file(file);
-    } catch (const toml::parse_error& error) {
-        throw mna::InputError({file, static_cast<int>(error.source().begin.line)}, std::string(error.description()));
-    }
-    config.name = text_of(file, root, "name");
-    config.corners = texts_of(file, root, "corners");
-    config.output = text_of(file, root, "output");
-    const toml::array* cells = root.get_as<toml::array>("cell");
-    if (!cells || cells->empty())
-        config_error(file, &root, "no [[cell]]");
-    for (const auto& item : *cells) {
-        const toml::table* table = item.as_table();
-        if (!table)
-            config_error(file, &item, "[[cell]] must be a table");
-        CellConfig cell;
-        cell.name = text_of(file, *table, "name");
-        cell.inputs = texts_of(file, *table, "inputs");
-        const toml::array* outputs = table->get_as<toml::array>("outputs");
-        if (!outputs || outputs->empty())
-            config_error(file, table, cell.name + ": outputs must list name and function");
-        for (const auto& output : *outputs) {
-            const toml::table* pin = output.as_table();
-            if (!pin)
-                config_error(file, &output, cell.name + ": an output is { name, function }");
-            cell.outputs.emplace_back(text_of(file, *pin, "name"), text_of(file, *pin, "function"));
+            root = toml::parse_file(file);
+        } catch (const toml::parse_error& error) {
+            throw mna::InputError({file, static_cast<int>(error.source().begin.line)}, std::string(error.description()));
         }
-        if (table->get("clock"))
-            cell.clock = text_of(file, *table, "clock");
-        if (const toml::table* flip_flop = table->get_as<toml::table>("flip_flop")) {
-            liberty::FlipFlop group;
-            group.next_state = text_of(file, *flip_flop, "next_state");
-            group.clocked_on = text_of(file, *flip_flop, "clocked_on");
-            cell.flip_flop = group;
-        }
-        const toml::array* arcs = table->get_as<toml::array>("arcs");
-        if (!arcs || arcs->empty())
-            config_error(file, table, cell.name + ": no arcs");
-        for (const auto& arc_item : *arcs) {
-            const toml::table* arc_table = arc_item.as_table();
-            if (!arc_table)
-                config_error(file, &arc_item, cell.name + ": an arc is a table");
-            ArcConfig arc;
-            arc.from = text_of(file, *arc_table, "from");
-            arc.to = text_of(file, *arc_table, "to");
-            arc.sense = text_of(file, *arc_table, "sense");
-            if (arc_table->get("type"))
-                arc.type = text_of(file, *arc_table, "type");
-            if (arc_table->get("data"))
-                arc.data = text_of(file, *arc_table, "data");
-            arc.side = levels_of(file, arc_table->get("side"), cell.name + " side");
-            if (arc.sense != "negative_unate" && arc.sense != "positive_unate" && arc.sense != "non_unate")
-                config_error(file, arc_table->get("sense"), cell.name + ": sense " + arc.sense + " is not a Liberty timing_sense");
-            if (arc.type != "combinational" && arc.type != "rising_edge")
-                config_error(file, arc_table->get("type"), cell.name + ": type " + arc.type + " is not characterised");
-            if (arc.type == "rising_edge" && arc.data.empty())
-                config_error(file, arc_table, cell.name + ": a rising_edge arc names its data pin");
-            cell.arcs.push_back(arc);
-        }
-        cell.slave = levels_of(file, table->get("slave"), cell.name + " slave");
-        if (const toml::table* sides = table->get_as<toml::table>("capacitance_side"))
-            for (const auto& [pin, levels] : *sides)
-                cell.capacitance_side[std::string(pin.str())] =
-                    levels_of(file, &levels, cell.name + " capacitance_side." + std::string(pin.str()));
-        config.cells.push_back(cell);
-    }
-    return config;
-}
-
-// area from the kit's LEF: SIZE w BY h of the cell's MACRO, in square micrometres
-double lef_area(const fs::path& lef, const std::string& cell)
-{
-    std::ifstream in(lef);
-    if (!in)
-        throw mna::InputError({lef.string(), 0}, "cannot open the LEF");
-    bool inside = false;
-    int line_number = 0;
-    for (std::string line; std::getline(in, line);) {
-        ++line_number;
-        std::istringstream fields(line);
-        std::string word;
-        fields >> word;
-        if (word == "MACRO") {
-            std::string name;
-            fields >> name;
-            inside = name == cell;
-        } else if (inside && word == "SIZE") {
-            double width = 0, height = 0;
-            std::string by;
-            if (!(fields >> width >> by >> height) || by != "BY" || !(width > 0) || !(height > 0))
-                throw mna::InputError({lef.string(), line_number}, "unreadable SIZE of " + cell);
-            return width * height;
-        }
-    }
-    throw mna::InputError({lef.string(), 0}, "no MACRO " + cell + " with a SIZE");
-}
-
-measure::Levels levels_of(const liberty::Thresholds& thresholds)
-{
-    measure::Levels levels;
-    levels.input_rise = thresholds.input_rise / 100;
-    levels.input_fall = thresholds.input_fall / 100;
-    levels.output_rise = thresholds.output_rise / 100;
-    levels.output_fall = thresholds.output_fall / 100;
-    levels.lower_rise = thresholds.slew_lower_rise / 100;
-    levels.upper_rise = thresholds.slew_upper_rise / 100;
-    levels.lower_fall = thresholds.slew_lower_fall / 100;
-    levels.upper_fall = thresholds.slew_upper_fall / 100;
-    levels.derate = thresholds.slew_derate;
-    return levels;
-}
-
-// a template of our own for each table size, with the shipped template's
-// variables, because a refined table outgrows the shipped one's indices
-std::string template_for(liberty::Library& library, const liberty::Template& shipped, size_t first, size_t second)
-{
-    std::string name = "windowfit_" + std::to_string(first) + "_" + std::to_string(second);
-    if (library.header.templates.count(name))
-        return name;
-    liberty::Template own;
-    own.name = name;
-    own.variables = shipped.variables;
-    for (size_t count : {first, second}) {
-        own.indices.emplace_back();
-        for (size_t index = 1; index <= count; ++index)
-            own.indices.back().push_back(static_cast<double>(index));
-    }
-    library.header.templates[name] = own;
-    return name;
-}
-
-struct CornerFigures {
-    int points = 0;
-    int added = 0;
-    double worst_centre_share = 0;
-    int evaluations = 0;
-    double seconds = 0;
-};
-
-CornerFigures characterise_corner(const SampleConfig& config, const std::string& corner_name, const fs::path& runs,
-                                  liberty::Library& library)
-{
-    auto started = std::chrono::steady_clock::now();
-    CornerFigures figures;
-    CornerRun run = corner_named(corner_name);
-    if (!run.corner.kit_tables)
-        throw std::runtime_error(corner_name + ": the sample library needs the kit's Liberty of the corner for its header");
-    std::string liberty_file = run.corner.liberty.string();
-    std::set<std::string> names;
-    for (const auto& cell : config.cells)
-        names.insert(cell.name);
-    liberty::Document shipped = liberty::parse_file(liberty_file, names);
-    liberty::Header shipped_header = liberty::header_of(shipped);
-    library.header = shipped_header;
-    library.header.templates.clear();
-    library.name = config.name + "_" + corner_name;
-    library.comments = {
-        "written by windowfit characterise from " + config.file + " at corner " + corner_name +
-            "; every value comes from windowfit's solver on device tables swept by ngspice",
-        "leakage and internal power are not characterised yet, so the library holds none",
-        "setup and hold of sky130_fd_sc_hd__dfxtp_1 come with the bisection, which is not built yet"};
-    measure::Levels levels = levels_of(library.header.thresholds);
-    double time_unit = library.header.units.time_seconds;
-    double capacitance_unit = library.header.units.capacitance_farads;
-
-    // benches first, so that one sweep holds every geometry
-    std::string netlist = run.pdk.cell_netlist().string();
-    std::vector<std::unique_ptr<measure::CellBench>> benches;
-    std::vector<const spice::Deck*> decks;
-    for (const auto& cell : config.cells) {
-        std::vector<std::string> outputs;
-        for (const auto& output : cell.outputs)
-            outputs.push_back(output.first);
-        benches.push_back(std::make_unique<measure::CellBench>(netlist, cell.name, run.corner.supply, levels,
-                                                               cell.inputs, outputs));
-        benches.back()->slave_nodes = cell.slave;
-        decks.push_back(&benches.back()->deck());
-    }
-    device::TableSet tables = corner_tables(decks, run, runs);
-    std::cout << "# " << corner_name << ": device tables " << tables.loaded << " from the cache, " << tables.swept
-              << " swept\n";
-
-    fs::path lef = run.pdk.root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef";
-    for (size_t index = 0; index < config.cells.size(); ++index) {
-        const CellConfig& cell = config.cells[index];
-        const measure::CellBench& bench = *benches[index];
-        tran::DeviceTables devices = tables_of(bench.deck().circuit, tables);
-
-        liberty::Cell out;
-        out.name = cell.name;
-        out.area = lef_area(lef, cell.name);
-        out.pg_pins = {{"VGND", "primary_ground", "VGND"},
-                       {"VNB", "pwell", "VNB"},
-                       {"VPB", "nwell", "VPB"},
-                       {"VPWR", "primary_power", "VPWR"}};
-        out.flip_flop = cell.flip_flop;
-
-        std::map<std::string, double> last_slew;
-        std::vector<liberty::Pin> outputs;
-        for (const auto& [output_name, function] : cell.outputs) {
-            liberty::Pin pin;
-            pin.name = output_name;
-            pin.direction = "output";
-            pin.function = function;
-            for (const auto& arc : cell.arcs) {
-                if (arc.to != output_name)
-                    continue;
-                liberty::TimingArc timing;
-                timing.related_pin = arc.from;
-                timing.timing_sense = arc.sense;
-                timing.timing_type = arc.type;
-
-                measure::ArcSetup setup;
-                setup.input = arc.from;
-                setup.output = arc.to;
-                setup.side = arc.side;
-                setup.clocked = arc.type == "rising_edge";
-                setup.data = arc.data;
-
-                for (bool output_rise : {true, false}) {
-                    liberty::TableKind delay_kind = output_rise ? liberty::TableKind::cell_rise : liberty::TableKind::cell_fall;
-                    liberty::Table start = liberty::index_of(shipped, cell.name, output_name, arc.from, delay_kind);
-                    auto known = shipped_header.templates.find(start.template_name);
-                    if (known == shipped_header.templates.end())
-                        throw std::runtime_error(liberty_file + ": no lu_table_template " + start.template_name);
-                    const liberty::Template& shipped_template = known->second;
-                    if (shipped_template.variables.size() != 2 || shipped_template.variables[0] != "input_net_transition" ||
-                        shipped_template.variables[1] != "total_output_net_capacitance")
-                        throw std::runtime_error(cell.name + " " + output_name + ": template " + start.template_name +
-                                                 " is not input_net_transition by total_output_net_capacitance");
-
-                    // the input edge that gives this output edge
-                    bool input_rise = arc.sense == "positive_unate" ? output_rise : !output_rise;
-                    if (setup.clocked) {
-                        input_rise = true;
-                        setup.side[arc.data] = output_rise;
-                    }
-                    std::string label = cell.name + " " + arc.from + " to " + output_name +
-                                        (output_rise ? " rising" : " falling") + " at " + corner_name;
-                    auto evaluate = [&](double slew, double load) {
-                        measure::PointResult point =
-                            bench.point(setup, input_rise, slew * time_unit, load * capacitance_unit, devices);
-                        return measure::GridValues{point.delay / time_unit, point.transition / time_unit};
-                    };
-                    measure::RefineBound bound;
-                    bound.floor = 0.5e-12 / time_unit;
-                    measure::Refined refined =
-                        measure::refine(measure::Grid{start.index_1, start.index_2}, evaluate, label, 4, bound);
-                    figures.points += static_cast<int>(refined.grid.first.size() * refined.grid.second.size());
-                    figures.added += refined.added_first + refined.added_second;
-                    figures.evaluations += refined.evaluations;
-                    figures.worst_centre_share = std::max(figures.worst_centre_share, refined.worst_share);
-
-                    liberty::Table delay, transition;
-                    delay.template_name = template_for(library, shipped_template, refined.grid.first.size(),
-                                                       refined.grid.second.size());
-                    delay.index_1 = refined.grid.first;
-                    delay.index_2 = refined.grid.second;
-                    transition = delay;
-                    for (const auto& row : refined.values) {
-                        delay.values.emplace_back();
-                        transition.values.emplace_back();
-                        for (const auto& values : row) {
-                            delay.values.back().push_back(values[0]);
-                            transition.values.back().push_back(values[1]);
-                        }
-                    }
-                    (output_rise ? timing.cell_rise : timing.cell_fall) = delay;
-                    (output_rise ? timing.rise_transition : timing.fall_transition) = transition;
-                    last_slew[arc.from] = std::max(last_slew[arc.from], refined.grid.first.back());
-                    pin.max_capacitance = std::max(pin.max_capacitance.value_or(0), refined.grid.second.back());
-                    std::cout << "# " << label << ": " << refined.grid.first.size() << " by " << refined.grid.second.size()
-                              << " points, " << refined.added_first + refined.added_second << " added, centre "
-                              << figure(refined.worst_share, 3) << " of the bound\n";
-                }
-                pin.timing.push_back(timing);
+        config.name = text_of(file, root, "name");
+        config.corners = texts_of(file, root, "corners");
+        config.output = text_of(file, root, "output");
+        const toml::array* cells = root.get_as<toml::array>("cell");
+        if (!cells || cells->empty())
+            config_error(file, &root, "no [[cell]]");
+        for (const auto& item : *cells) {
+            const toml::table* table = item.as_table();
+            if (!table)
+                config_error(file, &item, "[[cell]] must be a table");
+            CellConfig cell;
+            cell.name = text_of(file, *table, "name");
+            cell.inputs = texts_of(file, *table, "inputs");
+            const toml::array* outputs = table->get_as<toml::array>("outputs");
+            if (!outputs || outputs->empty())
+                config_error(file, table, cell.name + ": outputs must list name and function");
+            for (const auto& output : *outputs) {
+                const toml::table* pin = output.as_table();
+                if (!pin)
+                    config_error(file, &output, cell.name + ": an output is { name, function }");
+                cell.outputs.emplace_back(text_of(file, *pin, "name"), text_of(file, *pin, "function"));
             }
-            outputs.push_back(pin);
+            if (table->get("clock"))
+                cell.clock = text_of(file, *table, "clock");
+            if (const toml::table* flip_flop = table->get_as<toml::table>("flip_flop")) {
+                liberty::FlipFlop group;
+                group.next_state = text_of(file, *flip_flop, "next_state");
+                group.clocked_on = text_of(file, *flip_flop, "clocked_on");
+                cell.flip_flop = group;
+            }
+            const toml::array* arcs = table->get_as<toml::array>("arcs");
+            if (!arcs || arcs->empty())
+                config_error(file, table, cell.name + ": no arcs");
+            for (const auto& arc_item : *arcs) {
+                const toml::table* arc_table = arc_item.as_table();
+                if (!arc_table)
+                    config_error(file, &arc_item, cell.name + ": an arc is a table");
+                ArcConfig arc;
+                arc.from = text_of(file, *arc_table, "from");
+                arc.to = text_of(file, *arc_table, "to");
+                arc.sense = text_of(file, *arc_table, "sense");
+                if (arc_table->get("type"))
+                    arc.type = text_of(file, *arc_table, "type");
+                if (arc_table->get("data"))
+                    arc.data = text_of(file, *arc_table, "data");
+                arc.side = levels_of(file, arc_table->get("side"), cell.name + " side");
+                if (arc.sense != "negative_unate" && arc.sense != "positive_unate" && arc.sense != "non_unate")
+                    config_error(file, arc_table->get("sense"), cell.name + ": sense " + arc.sense + " is not a Liberty timing_sense");
+                if (arc.type != "combinational" && arc.type != "rising_edge")
+                    config_error(file, arc_table->get("type"), cell.name + ": type " + arc.type + " is not characterised");
+                if (arc.type == "rising_edge" && arc.data.empty())
+                    config_error(file, arc_table, cell.name + ": a rising_edge arc names its data pin");
+                cell.arcs.push_back(arc);
+            }
+            cell.slave = levels_of(file, table->get("slave"), cell.name + " slave");
+            if (const toml::table* sides = table->get_as<toml::table>("capacitance_side"))
+                for (const auto& [pin, levels] : *sides)
+                    cell.capacitance_side[std::string(pin.str())] =
+                        levels_of(file, &levels, cell.name + " capacitance_side." + std::string(pin.str()));
+            config.cells.push_back(cell);
         }
+        return config;
+    }
 
-        // inputs, their capacitance as charge over swing at a middle slew
-        for (const auto& input : cell.inputs) {
-            liberty::Pin pin;
-            pin.name = input;
-            pin.direction = "input";
-            pin.clock = input == cell.clock;
-            std::map<std::string, bool> side;
-            auto found = cell.capacitance_side.find(input);
-            if (found != cell.capacitance_side.end())
-                side = found->second;
-            else
-                for (const auto& arc : cell.arcs)
-                    if (arc.from == input)
-                        side = arc.side;
-            double slew = 0.05e-9;
-            double rise = bench.pin_capacitance(input, true, slew, side, devices) / capacitance_unit;
-            double fall = bench.pin_capacitance(input, false, slew, side, devices) / capacitance_unit;
-            pin.rise_capacitance = rise;
-            pin.fall_capacitance = fall;
-            pin.capacitance = 0.5 * (rise + fall);
-            if (last_slew.count(input))
-                pin.max_transition = last_slew[input];
-            else
-                pin.max_transition = library.header.default_max_transition;
-            out.pins.push_back(pin);
+    // area from the kit's LEF: SIZE w BY h of the cell's MACRO, in square micrometres
+    double lef_area(const fs::path& lef, const std::string& cell)
+    {
+        std::ifstream in(lef);
+        if (!in)
+            throw mna::InputError({lef.string(), 0}, "cannot open the LEF");
+        bool inside = false;
+        int line_number = 0;
+        for (std::string line; std::getline(in, line);) {
+            ++line_number;
+            std::istringstream fields(line);
+            std::string word;
+            fields >> word;
+            if (word == "MACRO") {
+                std::string name;
+                fields >> name;
+                inside = name == cell;
+            } else if (inside && word == "SIZE") {
+                double width = 0, height = 0;
+                std::string by;
+                if (!(fields >> width >> by >> height) || by != "BY" || !(width > 0) || !(height > 0))
+                    throw mna::InputError({lef.string(), line_number}, "unreadable SIZE of " + cell);
+                return width * height;
+            }
         }
-        out.pins.insert(out.pins.end(), outputs.begin(), outputs.end());
-        library.cells.push_back(out);
+        throw mna::InputError({lef.string(), 0}, "no MACRO " + cell + " with a SIZE");
+    }
+
+    measure::Levels levels_of(const liberty::Thresholds& thresholds)
+    {
+        measure::Levels levels;
+        levels.input_rise = thresholds.input_rise / 100;
+        levels.input_fall = thresholds.input_fall / 100;
+        levels.output_rise = thresholds.output_rise / 100;
+        levels.output_fall = thresholds.output_fall / 100;
+        levels.lower_rise = thresholds.slew_lower_rise / 100;
+        levels.upper_rise = thresholds.slew_upper_rise / 100;
+        levels.lower_fall = thresholds.slew_lower_fall / 100;
+        levels.upper_fall = thresholds.slew_upper_fall / 100;
+        levels.derate = thresholds.slew_derate;
+        return levels;
+    }
+
+    // a template of our own for each table size, with the shipped template's
+    // variables, because a refined table outgrows the shipped one's indices
+    std::string template_for(liberty::Library& library, const liberty::Template& shipped, size_t first, size_t second)
+    {
+        std::string name = "windowfit_" + std::to_string(first) + "_" + std::to_string(second);
+        if (library.header.templates.count(name))
+            return name;
+        liberty::Template own;
+        own.name = name;
+        own.variables = shipped.variables;
+        for (size_t count : {first, second}) {
+            own.indices.emplace_back();
+            for (size_t index = 1; index <= count; ++index)
+                own.indices.back().push_back(static_cast<double>(index));
+        }
+        library.header.templates[name] = own;
+        return name;
+    }
+
+    struct CornerFigures {
+        std::vector<std::string> left_out;
+        int points = 0;
+        int added = 0;
+        double worst_centre_share = 0;
+        int evaluations = 0;
+        double seconds = 0;
+    };
+
+    CornerFigures characterise_corner(const SampleConfig& config, const std::string& corner_name, const fs::path& runs,
+                                      liberty::Library& library)
+    {
+        auto started = std::chrono::steady_clock::now();
+        CornerFigures figures;
+        CornerRun run = corner_named(corner_name);
+        if (!run.corner.kit_tables)
+            throw std::runtime_error(corner_name + ": the sample library needs the kit's Liberty of the corner for its header");
+        std::string liberty_file = run.corner.liberty.string();
+        std::set<std::string> names;
+        for (const auto& cell : config.cells)
+            names.insert(cell.name);
+        liberty::Document shipped = liberty::parse_file(liberty_file, names);
+        liberty::Header shipped_header = liberty::header_of(shipped);
+        library.header = shipped_header;
+        library.header.templates.clear();
+        library.name = config.name + "_" + corner_name;
+        library.comments = {
+            "written by windowfit characterise from " + config.file + " at corner " + corner_name +
+                "; every value comes from windowfit's solver on device tables swept by ngspice",
+            "leakage and internal power are not characterised yet, so the library holds none",
+            "setup and hold of sky130_fd_sc_hd__dfxtp_1 come with the bisection, which is not built yet"};
+        measure::Levels levels = levels_of(library.header.thresholds);
+        double time_unit = library.header.units.time_seconds;
+        double capacitance_unit = library.header.units.capacitance_farads;
+
+        // benches first, so that one sweep holds every geometry
+        std::string netlist = run.pdk.cell_netlist().string();
+        std::vector<std::unique_ptr<measure::CellBench>> benches;
+        std::vector<const spice::Deck*> decks;
+        for (const auto& cell : config.cells) {
+            std::vector<std::string> outputs;
+            for (const auto& output : cell.outputs)
+                outputs.push_back(output.first);
+            benches.push_back(std::make_unique<measure::CellBench>(netlist, cell.name, run.corner.supply, levels,
+                                                                   cell.inputs, outputs));
+            benches.back()->slave_nodes = cell.slave;
+            decks.push_back(&benches.back()->deck());
+        }
+        device::TableSet tables = corner_tables(decks, run, runs);
+        std::cout << "# " << corner_name << ": device tables " << tables.loaded << " from the cache, " << tables.swept
+                  << " swept\n";
+
+        fs::path lef = run.pdk.root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef";
+        for (size_t index = 0; index < config.cells.size(); ++index) {
+            const CellConfig& cell = config.cells[index];
+            const measure::CellBench& bench = *benches[index];
+            tran::DeviceTables devices = tables_of(bench.deck().circuit, tables);
+
+            // a cell whose runs or grid miss is left out of the library and listed
+            // with what it missed by
+            try {
+
+            liberty::Cell out;
+            out.name = cell.name;
+            out.area = lef_area(lef, cell.name);
+            out.pg_pins = {{"VGND", "primary_ground", "VGND"},
+                           {"VNB", "pwell", "VNB"},
+                           {"VPB", "nwell", "VPB"},
+                           {"VPWR", "primary_power", "VPWR"}};
+            out.flip_flop = cell.flip_flop;
+
+            std::map<std::string, double> last_slew;
+            std::vector<liberty::Pin> outputs;
+            for (const auto& [output_name, function] : cell.outputs) {
+                liberty::Pin pin;
+                pin.name = output_name;
+                pin.direction = "output";
+                pin.function = function;
+                for (const auto& arc : cell.arcs) {
+                    if (arc.to != output_name)
+                        continue;
+                    liberty::TimingArc timing;
+                    timing.related_pin = arc.from;
+                    timing.timing_sense = arc.sense;
+                    timing.timing_type = arc.type;
+
+                    measure::ArcSetup setup;
+                    setup.input = arc.from;
+                    setup.output = arc.to;
+                    setup.side = arc.side;
+                    setup.clocked = arc.type == "rising_edge";
+                    setup.data = arc.data;
+
+                    for (bool output_rise : {true, false}) {
+                        liberty::TableKind delay_kind = output_rise ? liberty::TableKind::cell_rise : liberty::TableKind::cell_fall;
+                        liberty::Table start = liberty::index_of(shipped, cell.name, output_name, arc.from, delay_kind);
+                        auto known = shipped_header.templates.find(start.template_name);
+                        if (known == shipped_header.templates.end())
+                            throw std::runtime_error(liberty_file + ": no lu_table_template " + start.template_name);
+                        const liberty::Template& shipped_template = known->second;
+                        if (shipped_template.variables.size() != 2 || shipped_template.variables[0] != "input_net_transition" ||
+                            shipped_template.variables[1] != "total_output_net_capacitance")
+                            throw std::runtime_error(cell.name + " " + output_name + ": template " + start.template_name +
+                                                     " is not input_net_transition by total_output_net_capacitance");
+
+                        // the input edge that gives this output edge
+                        bool input_rise = arc.sense == "positive_unate" ? output_rise : !output_rise;
+                        if (setup.clocked) {
+                            input_rise = true;
+                            setup.side[arc.data] = output_rise;
+                        }
+                        std::string label = cell.name + " " + arc.from + " to " + output_name +
+                                            (output_rise ? " rising" : " falling") + " at " + corner_name;
+                        auto evaluate = [&](double slew, double load) {
+                            measure::PointResult point =
+                                bench.point(setup, input_rise, slew * time_unit, load * capacitance_unit, devices);
+                            return measure::GridValues{point.delay / time_unit, point.transition / time_unit};
+                        };
+                        measure::RefineBound bound;
+                        bound.floor = 0.5e-12 / time_unit;
+                        measure::Refined refined =
+                            measure::refine(measure::Grid{start.index_1, start.index_2}, evaluate, label, 4, bound);
+                        figures.points += static_cast<int>(refined.grid.first.size() * refined.grid.second.size());
+                        figures.added += refined.added_first + refined.added_second;
+                        figures.evaluations += refined.evaluations;
+                        figures.worst_centre_share = std::max(figures.worst_centre_share, refined.worst_share);
+
+                        liberty::Table delay, transition;
+                        delay.template_name = template_for(library, shipped_template, refined.grid.first.size(),
+                                                           refined.grid.second.size());
+                        delay.index_1 = refined.grid.first;
+                        delay.index_2 = refined.grid.second;
+                        transition = delay;
+                        for (const auto& row : refined.values) {
+                            delay.values.emplace_back();
+                            transition.values.emplace_back();
+                            for (const auto& values : row) {
+                                delay.values.back().push_back(values[0]);
+                                transition.values.back().push_back(values[1]);
+                            }
+                        }
+                        (output_rise ? timing.cell_rise : timing.cell_fall) = delay;
+                        (output_rise ? timing.rise_transition : timing.fall_transition) = transition;
+                        last_slew[arc.from] = std::max(last_slew[arc.from], refined.grid.first.back());
+                        pin.max_capacitance = std::max(pin.max_capacitance.value_or(0), refined.grid.second.back());
+                        std::cout << "# " << label << ": " << refined.grid.first.size() << " by " << refined.grid.second.size()
+                                  << " points, " << refined.added_first + refined.added_second << " added, centre "
+                                  << figure(refined.worst_share, 3) << " of the bound\n";
+                    }
+                    pin.timing.push_back(timing);
+                }
+                outputs.push_back(pin);
+            }
+
+            // inputs, their capacitance as charge over swing at a middle slew
+            for (const auto& input : cell.inputs) {
+                liberty::Pin pin;
+                pin.name = input;
+                pin.direction = "input";
+                pin.clock = input == cell.clock;
+                std::map<std::string, bool> side;
+                auto found = cell.capacitance_side.find(input);
+                if (found != cell.capacitance_side.end())
+                    side = found->second;
+                else
+                    for (const auto& arc : cell.arcs)
+                        if (arc.from == input)
+                            side = arc.side;
+                double slew = 0.05e-9;
+                double rise = bench.pin_capacitance(input, true, slew, side, devices) / capacitance_unit;
+                double fall = bench.pin_capacitance(input, false, slew, side, devices) / capacitance_unit;
+                pin.rise_capacitance = rise;
+                pin.fall_capacitance = fall;
+                pin.capacitance = 0.5 * (rise + fall);
+                if (last_slew.count(input))
+                    pin.max_transition = last_slew[input];
+                else
+                    pin.max_transition = library.header.default_max_transition;
+                out.pins.push_back(pin);
+            }
+            out.pins.insert(out.pins.end(), outputs.begin(), outputs.end());
+            library.cells.push_back(out);
+        } catch (const measure::CellError& error) {
+            figures.left_out.push_back(config.name + ":liberty:" + cell.name + "/" + corner_name + "/present  " +
+                                       error.what());
+        } catch (const measure::RefineError& error) {
+            figures.left_out.push_back(config.name + ":liberty:" + cell.name + "/" + corner_name + "/present  " +
+                                       error.what() + " (bound 1.25% or 0.5 ps)");
+        }
     }
     figures.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     return figures;
@@ -451,6 +463,15 @@ int command_characterise(const std::vector<std::string>& arguments)
         std::string text = liberty::write_library(library);
         std::ofstream(file, std::ios::binary) << text;
         std::cout << "# " << corner << ": wrote " << file.string() << "\n";
+
+        // the parts left out, in the pending list's form
+        std::ofstream left_out(folder / "left_out.txt", std::ios::binary);
+        left_out << "# parts left out of " << library.name << " by the run that wrote it\n";
+        for (const auto& row : figures.left_out) {
+            left_out << row << "\n";
+            std::cout << "# left out: " << row << "\n";
+        }
+        std::cout << corner << "_left_out = " << figures.left_out.size() << "\n";
         std::cout << corner << "_table_points = " << figures.points << "\n";
         std::cout << corner << "_points_added = " << figures.added << "\n";
         std::cout << corner << "_worst_centre_share = " << figure(figures.worst_centre_share, 4) << "\n";

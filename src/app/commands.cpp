@@ -202,21 +202,41 @@ int command_bench(const std::vector<std::string>& arguments)
 
 int command_pending(const std::vector<std::string>& arguments)
 {
-    po::options_description options("pending check");
-    options.add_options()("action", po::value<std::string>()->required(), "check")(
+    po::options_description options("pending");
+    options.add_options()("action", po::value<std::string>()->required(), "check or left-out")(
         "file", po::value<std::string>()->required(), "pending list")(
+        "generated", po::value<std::vector<std::string>>(), "left-out lists a run wrote")(
         "config", po::value<std::string>()->default_value("windowfit"), "signoff configuration name");
     po::positional_options_description positional;
-    positional.add("action", 1).add("file", 1);
+    positional.add("action", 1).add("file", 1).add("generated", -1);
     auto values = parse(arguments, options, positional);
-    if (values["action"].as<std::string>() != "check") {
-        std::cerr << "windowfit pending: check FILE\n";
+    std::string action = values["action"].as<std::string>();
+    std::string file = values["file"].as<std::string>();
+    std::string config = values["config"].as<std::string>();
+    auto rows = read_pending(file);
+
+    if (action == "left-out") {
+        if (!values.count("generated"))
+            throw std::invalid_argument("pending left-out: give the left-out lists the run wrote");
+        std::vector<PendingRow> generated;
+        for (const auto& list : values["generated"].as<std::vector<std::string>>()) {
+            auto more = read_pending(list);
+            generated.insert(generated.end(), more.begin(), more.end());
+        }
+        auto differences = left_out_differences(rows, generated, config);
+        for (const auto& difference : differences)
+            std::cout << file << ": " << difference << "\n";
+        if (!differences.empty())
+            return 1;
+        std::cout << file << ": the " << generated.size() << " left-out parts of the run are those listed\n";
+        return 0;
+    }
+    if (action != "check") {
+        std::cerr << "windowfit pending: check FILE, or left-out FILE GENERATED...\n";
         return 2;
     }
 
-    std::string file = values["file"].as<std::string>();
-    auto rows = read_pending(file);
-    auto violations = pending_violations(rows, values["config"].as<std::string>(), file);
+    auto violations = pending_violations(rows, config, file);
     for (const auto& violation : violations)
         std::cout << violation << "\n";
     if (!violations.empty())

@@ -23,6 +23,8 @@ const char* usage = R"(usage: windowfit COMMAND [ARGUMENTS]
   characterise CONFIG [--corner C ...]
                             the sample library of CONFIG at its corners
   pending check FILE        rows that may not stand on the pending list
+  pending left-out FILE GENERATED...
+                            the left-out parts a run wrote against the list
   map LIBERTY DESIGN --top NAME [--work D]
                             yosys maps the design onto the library's cells;
                             fails on a cell outside the library, a cell

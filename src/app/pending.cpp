@@ -126,4 +126,31 @@ std::vector<std::string> pending_violations(const std::vector<PendingRow>& rows,
     return violations;
 }
 
+std::vector<std::string> left_out_differences(const std::vector<PendingRow>& listed,
+                                              const std::vector<PendingRow>& generated, const std::string& config_name)
+{
+    auto left_out_keys = [&](const std::vector<PendingRow>& rows) {
+        std::vector<std::string> keys;
+        for (const auto& row : rows) {
+            std::vector<std::string> fields = split_key(row.key);
+            if (fields.size() >= 3 && names_config(fields[0], config_name) && fields[1] == "liberty" &&
+                ends_with(row.key, "/present"))
+                keys.push_back(row.key);
+        }
+        std::sort(keys.begin(), keys.end());
+        return keys;
+    };
+    std::vector<std::string> on_list = left_out_keys(listed);
+    std::vector<std::string> from_run = left_out_keys(generated);
+
+    std::vector<std::string> differences;
+    for (const auto& key : from_run)
+        if (!std::binary_search(on_list.begin(), on_list.end(), key))
+            differences.push_back(key + ": left out by the run and not on the pending list");
+    for (const auto& key : on_list)
+        if (!std::binary_search(from_run.begin(), from_run.end(), key))
+            differences.push_back(key + ": on the pending list but not left out by the run");
+    return differences;
+}
+
 }

@@ -20,4 +20,10 @@ std::vector<PendingRow> read_pending(const std::string& path);
 std::vector<std::string> pending_violations(const std::vector<PendingRow>& rows, const std::string& config_name,
                                             const std::string& path);
 
+// the left-out parts (NAME:liberty:PART/present) that a run generated and
+// the list does not hold, and those the list holds that the run did not
+// generate, each as a message naming the key
+std::vector<std::string> left_out_differences(const std::vector<PendingRow>& listed,
+                                              const std::vector<PendingRow>& generated, const std::string& config_name);
+
 }

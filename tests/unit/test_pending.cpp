@@ -100,5 +100,39 @@ TEST(PendingGuard, GarbledOrMissingListFails)
     EXPECT_ANY_THROW(app::read_pending(::testing::TempDir() + "no_such_pending_list"));
 }
 
+
+// the left-out parts a run generates must be exactly those listed
+TEST(PendingLeftOut, SameSetsInAnyOrderPass)
+{
+    std::vector<PendingRow> listed{{3, "plan:cell:x", "not built"},
+                                   {4, "windowfit:liberty:sky130_fd_sc_hd__inv_4/ss_100C_1v40/present", "7% off"},
+                                   {5, "windowfit:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "6% off"}};
+    std::vector<PendingRow> generated{{2, "windowfit:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "6.1% off"},
+                                      {3, "windowfit:liberty:sky130_fd_sc_hd__inv_4/ss_100C_1v40/present", "7% off"}};
+    EXPECT_TRUE(app::left_out_differences(listed, generated, "windowfit").empty());
+    EXPECT_TRUE(app::left_out_differences({}, {}, "windowfit").empty());
+}
+
+TEST(PendingLeftOut, PartMissingFromEitherSideFails)
+{
+    PendingRow inv{1, "windowfit:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "6% off"};
+    PendingRow nand{2, "windowfit:liberty:sky130_fd_sc_hd__nand2_1/ff_100C_1v65/present", "9% off"};
+    auto extra_run = app::left_out_differences({inv}, {inv, nand}, "windowfit");
+    ASSERT_EQ(extra_run.size(), 1u);
+    EXPECT_NE(extra_run[0].find("nand2_1/ff_100C_1v65/present: left out by the run and not on the pending list"),
+              std::string::npos);
+    auto extra_list = app::left_out_differences({inv, nand}, {nand}, "windowfit");
+    ASSERT_EQ(extra_list.size(), 1u);
+    EXPECT_NE(extra_list[0].find("inv_1/tt_025C_1v80/present: on the pending list but not left out by the run"),
+              std::string::npos);
+}
+
+// rows of other configurations and other checks take no part
+TEST(PendingLeftOut, OtherRowsAreIgnored)
+{
+    std::vector<PendingRow> listed{{1, "other:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "6% off"},
+                                   {2, "windowfit:logic:sky130_sram_1kbyte_1rw1r_32x256_8", "tool: no end"}};
+    EXPECT_TRUE(app::left_out_differences(listed, {}, "windowfit").empty());
+}
 }
 }
