@@ -97,6 +97,17 @@ The libraries hold no leakage or internal power yet, and dfxtp_1 has no
 setup and hold, which come with the bisection. Both are stated in a comment
 of each library and stand on ``signoff/pending``.
 
+Benchmark
+---------
+
+``windowfit bench sample config/sample.toml --corner C`` runs every entry of
+the kit's own grids of the four cells (no refined point) in windowfit and
+then in ngspice, one ngspice session an arc and output edge, with the same
+ramps, loads, run lengths and thresholds, and prints both times, their ratio
+and the worst delay or transition error as a share of 5% or 2 ps. It is a
+benchmark, not a timed test: ``.ci/run`` runs it at tt_025C_1v80 and prints
+its figures.
+
 Mapping
 -------
 

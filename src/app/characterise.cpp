@@ -6,6 +6,8 @@
 #include "liberty/writer.h"
 #include "measure/cell.h"
 #include "measure/refine.h"
+#include "measure/tran_compare.h"
+#include "reference/batch.h"
 
 #include <toml++/toml.hpp>
 
@@ -478,6 +480,168 @@ int command_characterise(const std::vector<std::string>& arguments)
         std::cout << corner << "_transients = " << figures.evaluations << "\n";
         std::cout << corner << "_seconds = " << figure(figures.seconds, 4) << "\n";
     }
+    return 0;
+}
+
+int command_bench_sample(const std::vector<std::string>& arguments)
+{
+    po::options_description options("bench sample");
+    options.add_options()("config", po::value<std::string>()->required(), "sample library configuration")(
+        "corner", po::value<std::string>()->required(), "one corner of the configuration")(
+        "runs", po::value<std::string>()->default_value("build/runs"), "run folders");
+    po::positional_options_description positional;
+    positional.add("config", 1);
+    auto values = parse(arguments, options, positional);
+    std::cout << std::unitbuf;
+
+    SampleConfig config = read_config(values["config"].as<std::string>());
+    std::string corner_name = values["corner"].as<std::string>();
+    if (std::find(config.corners.begin(), config.corners.end(), corner_name) == config.corners.end())
+        throw std::invalid_argument("corner " + corner_name + " is not one of " + config.file);
+    fs::path runs = fs::path(values["runs"].as<std::string>()) / "sample_bench" / corner_name;
+    CornerRun run = corner_named(corner_name);
+    std::set<std::string> names;
+    for (const auto& cell : config.cells)
+        names.insert(cell.name);
+    liberty::Document shipped = liberty::parse_file(run.corner.liberty.string(), names);
+    liberty::Header header = liberty::header_of(shipped);
+    measure::Levels levels = levels_of(header.thresholds);
+    double supply = run.corner.supply;
+    double time_unit = header.units.time_seconds;
+    double capacitance_unit = header.units.capacitance_farads;
+
+    std::string netlist = run.pdk.cell_netlist().string();
+    std::vector<std::unique_ptr<measure::CellBench>> benches;
+    std::vector<const spice::Deck*> decks;
+    for (const auto& cell : config.cells) {
+        std::vector<std::string> outputs;
+        for (const auto& output : cell.outputs)
+            outputs.push_back(output.first);
+        benches.push_back(
+            std::make_unique<measure::CellBench>(netlist, cell.name, supply, levels, cell.inputs, outputs));
+        benches.back()->slave_nodes = cell.slave;
+        decks.push_back(&benches.back()->deck());
+    }
+    device::TableSet tables = corner_tables(decks, run, runs);
+
+    // the kit's grid of every table, no point added, in windowfit and then
+    // in one ngspice session for each arc and output edge
+    double windowfit_seconds = 0, ngspice_seconds = 0;
+    int entries = 0;
+    std::vector<measure::CrossingError> errors;
+    auto level = [&](double share) { return figure(share * supply, 6); };
+    for (size_t index = 0; index < config.cells.size(); ++index) {
+        const CellConfig& cell = config.cells[index];
+        const measure::CellBench& bench = *benches[index];
+        tran::DeviceTables devices = tables_of(bench.deck().circuit, tables);
+        for (const auto& arc : cell.arcs) {
+            for (bool output_rise : {true, false}) {
+                liberty::Table grid = liberty::index_of(shipped, cell.name, arc.to, arc.from,
+                                                        output_rise ? liberty::TableKind::cell_rise
+                                                                    : liberty::TableKind::cell_fall);
+                measure::ArcSetup setup;
+                setup.input = arc.from;
+                setup.output = arc.to;
+                setup.side = arc.side;
+                setup.clocked = arc.type == "rising_edge";
+                setup.data = arc.data;
+                bool input_rise = arc.sense == "positive_unate" ? output_rise : !output_rise;
+                if (setup.clocked) {
+                    input_rise = true;
+                    setup.side[arc.data] = output_rise;
+                }
+
+                // the deck: sources at their levels, the cell, the load, and for a
+                // flip-flop the starting state
+                std::ostringstream deck;
+                deck << cell.name << " " << arc.from << " to " << arc.to << " on the kit's grid\n";
+                deck << ngspice_corner_lines(run, ".options reltol=1e-4\n");
+                deck << ".include " << netlist << "\n";
+                deck << "vdd vpwr 0 " << figure(supply, 6) << "\n";
+                for (const auto& input : cell.inputs) {
+                    double held = setup.side.count(input) && setup.side.at(input) ? supply : 0.0;
+                    deck << "v_" << input << " " << input << " 0 pwl(0 " << figure(held, 6) << " 1p "
+                         << figure(held, 6) << ")\n";
+                }
+                deck << "x1";
+                for (const auto& port : bench.ports()) {
+                    if (port == "VPWR" || port == "VPB")
+                        deck << " vpwr";
+                    else if (port == "VGND" || port == "VNB")
+                        deck << " 0";
+                    else
+                        deck << " " << port;
+                }
+                deck << " " << cell.name << "\n";
+                deck << "c_load " << arc.to << " 0 1f\n";
+                if (setup.clocked)
+                    for (const auto& [node, high_with_output] : cell.slave)
+                        deck << ".ic v(" << node << ")=" << figure(high_with_output == !output_rise ? supply : 0.0, 6)
+                             << "\n";
+                deck << ".control\n";
+
+                std::vector<std::string> measurements;
+                std::vector<measure::PointResult> own;
+                double input_from = input_rise ? 0.0 : supply, input_to = input_rise ? supply : 0.0;
+                std::string input_edge = input_rise ? "RISE" : "FALL", output_edge = output_rise ? "RISE" : "FALL";
+                double input_level = input_rise ? levels.input_rise : levels.input_fall;
+                double output_level = output_rise ? levels.output_rise : levels.output_fall;
+                double first_level = output_rise ? levels.lower_rise : levels.upper_fall;
+                double second_level = output_rise ? levels.upper_rise : levels.lower_fall;
+                for (double slew : grid.index_1) {
+                    for (double load : grid.index_2) {
+                        auto started = std::chrono::steady_clock::now();
+                        measure::PointResult point =
+                            bench.point(setup, input_rise, slew * time_unit, load * capacitance_unit, devices);
+                        windowfit_seconds +=
+                            std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+                        own.push_back(point);
+
+                        double ramp = measure::full_swing_ramp(slew * time_unit, input_rise, levels);
+                        std::string tag = std::to_string(entries++);
+                        deck << "alter @v_" << arc.from << "[pwl] = [ 0 " << figure(input_from, 6) << " "
+                             << figure(bench.edge_start, 6) << " " << figure(input_from, 6) << " "
+                             << figure(bench.edge_start + ramp, 9) << " " << figure(input_to, 6) << " "
+                             << figure(point.stop, 9) << " " << figure(input_to, 6) << " ]\n";
+                        deck << "alter c_load " << figure(load * capacitance_unit, 9) << "\n";
+                        deck << "tran 1p " << figure(point.stop, 9) << "\n";
+                        deck << "meas tran delay_" << tag << " TRIG v(" << arc.from << ") VAL=" << level(input_level)
+                             << " " << input_edge << "=1 TARG v(" << arc.to << ") VAL=" << level(output_level) << " "
+                             << output_edge << "=1\n";
+                        deck << "meas tran slew_" << tag << " TRIG v(" << arc.to << ") VAL=" << level(first_level)
+                             << " " << output_edge << "=1 TARG v(" << arc.to << ") VAL=" << level(second_level) << " "
+                             << output_edge << "=1\n";
+                        deck << "destroy all\n";
+                        measurements.push_back("delay_" + tag);
+                        measurements.push_back("slew_" + tag);
+                    }
+                }
+                deck << "quit\n.endc\n.end\n";
+
+                fs::path folder = runs / (cell.name + "_" + arc.from + (output_rise ? "_rise" : "_fall"));
+                auto started = std::chrono::steady_clock::now();
+                fs::path log = reference::run_batch(deck.str(), folder);
+                ngspice_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+                auto reference = reference::read_measurements(log, measurements);
+
+                std::vector<tran::MeasuredValue> measured;
+                for (size_t point = 0; point < own.size(); ++point) {
+                    measured.push_back({measurements[2 * point], own[point].delay});
+                    measured.push_back({measurements[2 * point + 1], own[point].transition * levels.derate});
+                }
+                auto compared = measure::compare_crossings(measured, reference, folder.string());
+                errors.insert(errors.end(), compared.begin(), compared.end());
+                std::cout << "# " << cell.name << " " << arc.from << " to " << arc.to
+                          << (output_rise ? " rising" : " falling") << ": worst "
+                          << figure(measure::worst_crossing(compared).gate_share, 3) << " of 5% or 2 ps\n";
+            }
+        }
+    }
+    std::cout << "entries = " << entries << "\n";
+    std::cout << "windowfit_seconds = " << figure(windowfit_seconds, 4) << "\n";
+    std::cout << "ngspice_seconds = " << figure(ngspice_seconds, 4) << "\n";
+    std::cout << "time_ratio = " << figure(windowfit_seconds / ngspice_seconds, 4) << "\n";
+    std::cout << "worst_share = " << figure(measure::worst_crossing(errors).gate_share, 4) << "\n";
     return 0;
 }
 

@@ -6,5 +6,6 @@
 namespace windowfit::app {
 
 int command_characterise(const std::vector<std::string>& arguments);
+int command_bench_sample(const std::vector<std::string>& arguments);
 
 }

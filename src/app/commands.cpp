@@ -1,5 +1,7 @@
 #include "app/commands.h"
 
+#include "app/characterise.h"
+
 #include "app/arguments.h"
 #include "app/pending.h"
 #include "measure/dc_compare.h"
@@ -196,7 +198,9 @@ int command_bench(const std::vector<std::string>& arguments)
         return command_bench_recursion(rest);
     if (which == "chain")
         return command_bench_chain(rest);
-    std::cerr << "windowfit bench: dc, mna, tran, recursion or chain\n";
+    if (which == "sample")
+        return command_bench_sample(rest);
+    std::cerr << "windowfit bench: dc, mna, tran, recursion, chain or sample\n";
     return 2;
 }
 

@@ -18,6 +18,9 @@ const char* usage = R"(usage: windowfit COMMAND [ARGUMENTS]
   bench mna [--sizes N...]  factor-and-solve time of resistor ladders
   bench tran DIR [--runs D] windowfit against ngspice .meas on every deck of DIR
   bench recursion           fixed-step RC ladders against the exact recursion
+  bench sample CONFIG --corner C
+                            the sample cells on the kit's grids in windowfit and
+                            ngspice, time and worst error
   bench chain DIR --corner C
                             inverter chains of DIR/C against ngspice at corner C
   characterise CONFIG [--corner C ...]

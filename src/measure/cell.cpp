@@ -84,7 +84,7 @@ double full_swing_ramp(double transition, bool rise, const Levels& levels)
 
 CellBench::CellBench(const std::string& netlist, const std::string& cell, double supply, const Levels& levels,
                      const std::vector<std::string>& inputs, const std::vector<std::string>& outputs)
-    : cell_(cell), supply_(supply), levels_(levels), inputs_(inputs), outputs_(outputs)
+    : netlist_(netlist), cell_(cell), supply_(supply), levels_(levels), inputs_(inputs), outputs_(outputs)
 {
     ports_ = subckt_ports(netlist, cell);
 
@@ -241,6 +241,7 @@ PointResult CellBench::point(const ArcSetup& arc, bool input_rise, double transi
     result.delay = output_time - input_time;
     result.transition = std::abs(upper_time - lower_time) / levels_.derate;
     result.points = run.result.statistics.accepted;
+    result.stop = stop;
     return result;
 }
 

@@ -42,6 +42,7 @@ struct PointResult {
     double delay = 0;
     double transition = 0;
     int points = 0;
+    double stop = 0;  // end of the measuring run
 };
 
 class CellError : public std::runtime_error {
@@ -84,6 +85,10 @@ public:
     double measure_step = 1e-12;
     double edge_start = 20e-12;
 
+    // the kit netlist the bench includes
+    const std::string& netlist() const { return netlist_; }
+    const std::vector<std::string>& ports() const { return ports_; }
+
 private:
     struct Run {
         tran::Result result;
@@ -94,6 +99,7 @@ private:
                  const tran::DeviceTables& tables) const;
 
     spice::Deck deck_;
+    std::string netlist_;
     std::string cell_;
     double supply_;
     Levels levels_;

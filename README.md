@@ -34,6 +34,7 @@ It reads the header and the table indices of the kit's Liberty of each corner, s
 | `windowfit bench recursion` | fixed-step RC ladders against the exact step recursion of each method, worst difference in fV |
 | `windowfit bench chain DIR --corner C [--reference-header H]` | the inverter chains of DIR/C on the corner's device tables against ngspice on the kit's models (or on the models and temperature of H), as shares of the 5%-or-2 ps bound, with the count of points outside the tables and the speed of both on a 20-stage chain |
 | `windowfit characterise CONFIG [--corner C ...]` | the sample library of CONFIG, one Liberty file a corner in its output folder, with the figures of each corner as `name = number` |
+| `windowfit bench sample CONFIG --corner C` | every entry of the kit's grids of the sample cells in windowfit and in ngspice: both times, their ratio and the worst error as a share of 5% or 2 ps |
 | `windowfit map LIBERTY DESIGN --top NAME` | Yosys maps DESIGN onto LIBERTY; fails unless every cell is the library's and the mapped netlist is proven equal to the design |
 | `windowfit pending check FILE` | fails on a pending row that names an accuracy check instead of a part |
 
