@@ -19,7 +19,10 @@ specification, the plan and that refinement. The sixth holds the findings
 of a review of the refinement of the plan's sections Corners and Table
 transistors and of the inverter-chain check, by a reviewer who read only the
 specification, the plan and that refinement, and backed each finding with
-short ngspice-45 runs that are not committed.
+short ngspice-45 runs that are not committed. The seventh holds a second
+review of the same sections as built, and the eighth a review of the sample
+library's refinement of the plan's sections Sample library, Measurements and
+Output, each by a reviewer with the same reading.
 
 The figures of rows R1 to R17 are quoted from that document and were not
 measured again for this table, except where a row names the run that
@@ -674,3 +677,98 @@ exchange of source and drain, gmin currents included, so the frame of a
 device tied to neither side flips without a jump; ``m`` and ``mult`` as
 read; gmin stepping settles dfxtp_1 in a stable state; the chain windows at
 every corner; and a sweep of 12 nfet geometries in 95 s at tt.
+
+Review of the sample library
+----------------------------
+
+The refinement under review: the kit's header and table indices, straight
+input ramps from the slew thresholds and derate, dfxtp_1 started from its
+slave latch by ``.ic``, charge over swing for pin capacitance, grids refined
+at the centre of every interval to 1.25% or 0.5 ps, templates of each
+table's own size, no leakage or power, the Yosys mapping with a filler cell
+for ABC, and signoff's liberty, logic, arcs and reference checks. The
+reviewer read only the specification, the plan and that refinement, and
+worked with dense ngspice-45 runs of inv_1 and models of the rules, which
+are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A bend on the grid's outer edge is averaged away at the centre: at
+       ss_n40C_1v28 inv_1's rise transition at 0.5 fF bends between 0.22 and
+       0.43 ns, the centre passes at 0.96 of its allowance while the edge
+       middle is 1.64 of it, and at ss_100C_1v40 and ff_100C_1v65 edge
+       middles miss by 0.69 and 0.60 ps against 0.5 ps.
+     - high
+     - The middle of every span on the grid's outer edges is held to the
+       same bound as the centres, and a span that misses is halved. Holding
+       every interior edge as well cost 1.7 times the runs at tt for one more
+       grid point there (runs by hand), and the stricter 0.7 of the bound the
+       reviewer proposed was not taken, because the solver's measured error
+       leaves room (row L2).
+     - ``Refine.BendOnTheOuterEdgeIsSplit`` and the other ``Refine.*``;
+       signoff's arcs check of the three libraries.
+   * - L2
+     - The split of the bound leans on the solver's design target, which is
+       only a stretch row: a solver 1.8 ps off on a 20 ps delay passes its
+       gate, and with 0.5 ps of interpolation a point between grid points is
+       2.3 ps off.
+     - medium
+     - Not changed. The solver's worst error is measured where the library
+       lives: ``windowfit bench sample`` compares all 490 entries of the
+       kit's grids of the four cells at tt_025C_1v80 with ngspice, and
+       signoff's arcs check samples a point between grid points of every
+       table.
+     - ``windowfit bench sample`` at tt_025C_1v80 in ``.ci/run`` (worst 0.29
+       of 5% or 2 ps in a run by hand of commit 6f15624); signoff's arcs
+       check.
+   * - L3
+     - Refinement grows inv_1 from 98 to 1,488 points at tt and 2,812 at
+       ss_100C_1v40, and the reviewer's estimate of the sample tables alone
+       is 67 CPU-minutes, past the CI budget on 2 cores.
+     - high
+     - The measuring step follows the output's swing alone (row L4), and
+       ``.ci/run`` runs the three corners side by side and prints each
+       stage's time. A cell that still misses after four rounds is left out
+       and listed rather than failing the run. The solver gate was not
+       tightened to shrink the grids.
+     - The stage times of ``.ci/run``; ``PendingLeftOut.*`` and
+       ``command.pending_left_out_*``.
+   * - L4
+     - The measuring step followed the shorter of the input ramp and the
+       output's swing, so a fast input into a heavy load stepped 1 ps over an
+       11 ns tail (about 11,000 steps at tt).
+     - low
+     - The step follows the output's swing alone, clamped to 1 to 10 ps; the
+       input ramp's corners are breakpoints.
+     - Signoff's arcs check of the libraries written with it.
+   * - L5
+     - nand2_1's A pin draws 2.056 fF with B high and 1.436 fF with B low, a
+       ratio past signoff's factor of 1.35.
+     - medium
+     - Not changed: the pin's capacitance is taken with the side input at
+       its non-controlling value, the state of the pin's arc, and signoff's
+       arcs check reported 2.054 to 2.057 fF in ngspice for the same pin.
+     - signoff's arcs check, capacitance items.
+   * - L6
+     - The libraries carry no leakage or internal power, which signoff's arcs
+       check compares within a factor of 1.35.
+     - medium
+     - The libraries say so in a comment, and ``plan:library:power`` stands
+       on ``signoff/pending`` until leakage by state and internal power are
+       written.
+     - ``plan:library:power``.
+
+The reviewer found sound: the straight input ramp over slew / 0.6 equals
+the kit's normalized driver waveform at all four corners; dfxtp_1 started by
+``.ic`` agrees with a clocked sequence within 0.59 ps over three slews and
+seven loads; charge over swing does not depend on the edge's slew; OpenSTA
+and Yosys read tables of their own sizes against any template; and the
+mapping with the filler cell maps the design with no filler in it.

@@ -49,9 +49,10 @@ points divided by the derate.
 
 A first run with a 20 ps maximum step finds when the output has settled. The
 measuring run then steps at most 1 ps, the step the inverter-chain bench
-holds to the bound, or for slow edges a two-hundredth of the shorter of the
-input ramp and the output's swing, up to 10 ps. A run with any point outside
-the device tables stops the characterisation.
+holds to the bound, or for a slow output a two-hundredth of its swing, up to
+10 ps; the input ramp's corners are breakpoints, so a fast input needs no
+shorter step. A run with any point outside the device tables stops the
+cell's characterisation at that corner.
 
 dfxtp_1's clock-to-output arc is measured on a rising clock edge with D held
 at the new value. The slave latch and Q start at the other value, held by
@@ -68,14 +69,18 @@ Grids
 -----
 
 Each table starts from the kit's index values and gains points until the
-solver's value at the centre of every two-axis interval lies within 1.25% or
-0.5 ps, whichever is larger, of the bilinear interpolation of the interval's
-corners, for the delay and the transition alike. A centre that misses halves
-its interval on the axis along which the interval's edges bend more, and on
-both axes when both edges miss, for at most four rounds; a table that still
-misses is an error. Together with the solver's design target of 3.75% or
-1.5 ps, the specification's 5% or 2 ps then holds between grid points as at
-them. The delay and transition tables of one output edge share a grid. Each
+solver's value at the centre of every two-axis interval, and at the middle of
+every span along the grid's outer edges, lies within 1.25% or 0.5 ps,
+whichever is larger, of the interpolation of the corners, for the delay and
+the transition alike. An outer span that misses is halved. A centre that
+misses halves its interval on the axis along which the interval's edges bend
+more, and on both axes when both edges miss. After four rounds a table that
+still misses is an error, and its cell is left out (below). The outer edges
+are held as well as the centres because a bend on the grid's edge, such as
+the transition at the smallest load, is averaged away at the centre (design
+review, row L1). Together with the solver's design
+target of 3.75% or 1.5 ps, the specification's 5% or 2 ps then holds between
+grid points as at them. The delay and transition tables of one output edge share a grid. Each
 table refers to a template of its own size (``windowfit_N_M``) with the kit
 template's variables, because a refined table outgrows the kit's. Each input's
 ``max_transition`` is its last characterised transition, and each output's

@@ -383,9 +383,11 @@ SampleConfig read_config(const std::string& file)
                         (output_rise ? timing.rise_transition : timing.fall_transition) = transition;
                         last_slew[arc.from] = std::max(last_slew[arc.from], refined.grid.first.back());
                         pin.max_capacitance = std::max(pin.max_capacitance.value_or(0), refined.grid.second.back());
-                        std::cout << "# " << label << ": " << refined.grid.first.size() << " by " << refined.grid.second.size()
-                                  << " points, " << refined.added_first + refined.added_second << " added, centre "
-                                  << figure(refined.worst_share, 3) << " of the bound\n";
+                        std::cout << "# " << label << ": " << refined.grid.first.size() << " by "
+                                  << refined.grid.second.size() << " points, "
+                                  << refined.added_first + refined.added_second
+                                  << " added, worst interval middle " << figure(refined.worst_share, 3)
+                                  << " of the bound\n";
                     }
                     pin.timing.push_back(timing);
                 }

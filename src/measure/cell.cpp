@@ -209,16 +209,16 @@ PointResult CellBench::point(const ArcSetup& arc, bool input_rise, double transi
     }
     double stop = last + std::max(0.25 * (last - edge_start), 50e-12);
 
-    // slow edges are measured with a longer step, a two-hundredth of the
-    // shorter of the input ramp and the output's swing, up to ten times the
-    // measuring step
+    // slow outputs are measured with a longer step, a two-hundredth of the
+    // output's swing, up to ten times the measuring step; the input ramp's
+    // corners are breakpoints, so a fast input needs no shorter one
     double first_level = output_rise ? std::min(levels_.lower_rise, levels_.output_rise)
                                      : std::max(levels_.upper_fall, levels_.output_fall);
     double first = first_crossing(search.result, output, first_level * supply_,
                                   output_rise ? spice::Edge::rise : spice::Edge::fall, search.edge);
     double step = measure_step;
     if (std::isfinite(first))
-        step = std::clamp(std::min(ramp, last - first) / 200, measure_step, 10 * measure_step);
+        step = std::clamp((last - first) / 200, measure_step, 10 * measure_step);
     Run run = simulate(arc, input_rise, transition, load, stop, step, tables);
 
     int input = deck_.circuit.find_node(lower(arc.input));

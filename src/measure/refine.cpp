@@ -55,12 +55,9 @@ Refined refine(Grid start, const Evaluate& evaluate, const std::string& label, i
                                                   corners[3][quantity]);
                     centre_worst = std::max(centre_worst, centre_share(centre[quantity], interpolated, bound));
                 }
-                worst = std::max(worst, centre_worst);
-                if (centre_worst <= 1)
-                    continue;
 
-                // split the axis along which the interval bends more, judged at
-                // the middles of its edges, and both when both miss
+                // a bend along the grid's outer edge is averaged away at the
+                // centre, so the middles of the outer edges are held too
                 auto edge_share = [&](const GridValues& middle, const GridValues& one, const GridValues& two) {
                     double share = 0;
                     for (size_t quantity = 0; quantity < 2; ++quantity)
@@ -68,12 +65,35 @@ Refined refine(Grid start, const Evaluate& evaluate, const std::string& label, i
                                                              bound));
                     return share;
                 };
-                double along_first = std::max(
-                    edge_share(value_at(middle_first, seconds[j]), corners[0], corners[1]),
-                    edge_share(value_at(middle_first, seconds[j + 1]), corners[2], corners[3]));
-                double along_second = std::max(
-                    edge_share(value_at(firsts[i], middle_second), corners[0], corners[2]),
-                    edge_share(value_at(firsts[i + 1], middle_second), corners[1], corners[3]));
+                auto along_first_at = [&](size_t row) {
+                    size_t corner = row == j ? 0 : 2;
+                    return edge_share(value_at(middle_first, seconds[row]), corners[corner], corners[corner + 1]);
+                };
+                auto along_second_at = [&](size_t column) {
+                    size_t corner = column == i ? 0 : 1;
+                    return edge_share(value_at(firsts[column], middle_second), corners[corner], corners[corner + 2]);
+                };
+                double outer_first = 0, outer_second = 0;
+                if (j == 0)
+                    outer_first = std::max(outer_first, along_first_at(j));
+                if (j + 2 == seconds.size())
+                    outer_first = std::max(outer_first, along_first_at(j + 1));
+                if (i == 0)
+                    outer_second = std::max(outer_second, along_second_at(i));
+                if (i + 2 == firsts.size())
+                    outer_second = std::max(outer_second, along_second_at(i + 1));
+                worst = std::max({worst, centre_worst, outer_first, outer_second});
+                if (outer_first > 1)
+                    split_first.insert(middle_first);
+                if (outer_second > 1)
+                    split_second.insert(middle_second);
+
+                // a centre that misses splits the axis along which the interval
+                // bends more at the middles of its edges, both when both miss
+                if (centre_worst <= 1)
+                    continue;
+                double along_first = std::max(along_first_at(j), along_first_at(j + 1));
+                double along_second = std::max(along_second_at(i), along_second_at(i + 1));
                 if (along_first >= along_second || along_first > 1)
                     split_first.insert(middle_first);
                 if (along_second >= along_first || along_second > 1)
@@ -86,8 +106,9 @@ Refined refine(Grid start, const Evaluate& evaluate, const std::string& label, i
             break;
         }
         if (round == rounds)
-            throw RefineError(label + ": an interval's centre still misses the bound by " + std::to_string(worst) +
-                              " of it after " + std::to_string(rounds) + " rounds of refinement");
+            throw RefineError(label + ": an interval's centre or edge still misses the bound by " +
+                              std::to_string(worst) + " of it after " + std::to_string(rounds) +
+                              " rounds of refinement");
         first.insert(split_first.begin(), split_first.end());
         second.insert(split_second.begin(), split_second.end());
     }

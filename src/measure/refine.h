@@ -31,7 +31,7 @@ struct Refined {
     int added_first = 0;
     int added_second = 0;
     int rounds = 0;
-    double worst_share = 0;  // of the bound, over every centre of the final grid
+    double worst_share = 0;  // of the bound, over every centre and outer edge middle of the final grid
     int evaluations = 0;
 };
 
@@ -43,11 +43,13 @@ public:
 // share of the bound by which value misses the interpolated one
 double centre_share(double value, double interpolated, const RefineBound& bound);
 
-// every grid point evaluated; while an interval's centre misses the bound,
-// the midpoint of its span joins the grid on the axis along which the
-// interval bends more (judged at the middles of its edges), on both when
-// both edges miss, at most rounds times; a grid that still misses then is
-// an error naming label
+// every grid point evaluated; the centre of every interval and the middle
+// of every span on the grid's outer edges are held to the bound against the
+// interpolation of their corners; an outer edge that misses halves its span,
+// and a centre that misses halves the span of the axis along which the
+// interval bends more at the middles of its edges, both when both edges
+// miss; at most rounds times, and a grid that still misses then is an error
+// naming label
 Refined refine(Grid start, const Evaluate& evaluate, const std::string& label, int rounds = 4,
                const RefineBound& bound = {});
 

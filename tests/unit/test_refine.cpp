@@ -59,7 +59,7 @@ TEST(Refine, StepThatNeverMeetsTheBoundIsAnError)
         refine(Grid{{0, 1}, {0, 1}}, step, "inv_1 cell_rise", 3);
         FAIL() << "no error";
     } catch (const RefineError& error) {
-        EXPECT_NE(std::string(error.what()).find("inv_1 cell_rise: an interval's centre still misses"), std::string::npos)
+        EXPECT_NE(std::string(error.what()).find("inv_1 cell_rise: an interval's centre or edge still misses"), std::string::npos)
             << error.what();
     }
 }
@@ -95,5 +95,16 @@ TEST(Refine, OnlyTheAxisThatBendsIsSplit)
     EXPECT_LE(both.worst_share, 1);
 }
 
+
+// a bend on the grid's outer edge that the centre test averages away: k x^2
+// only on the y = 0 edge, so the centre misses by half of what the edge does
+TEST(Refine, BendOnTheOuterEdgeIsSplit)
+{
+    double k = 4 * 1.5 * 0.5 * ps;
+    auto edge_only = [k](double x, double y) { return GridValues{k * x * x * (1 - y), 0.0}; };
+    auto refined = refine(Grid{{0, 1}, {0, 1}}, edge_only, "edge");
+    EXPECT_EQ(refined.added_first, 1);
+    EXPECT_LE(refined.worst_share, 1);
+}
 }
 }
