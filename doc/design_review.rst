@@ -726,9 +726,9 @@ are not committed.
        kit's grids of the four cells at tt_025C_1v80 with ngspice, and
        signoff's arcs check samples a point between grid points of every
        table.
-     - ``windowfit bench sample`` at tt_025C_1v80 in ``.ci/run`` (worst 0.29
-       of 5% or 2 ps in a run by hand of commit 6f15624); signoff's arcs
-       check.
+     - ``windowfit bench sample`` at tt_025C_1v80 in ``.ci/run``: worst 0.29
+       of 5% or 2 ps over the 490 entries in the CI run of 6268e61;
+       signoff's arcs check.
    * - L3
      - Refinement grows inv_1 from 98 to 1,488 points at tt and 2,812 at
        ss_100C_1v40, and the reviewer's estimate of the sample tables alone

@@ -128,3 +128,58 @@ reads a copy with a buffer of area 10^6 added; the check fails if that
 buffer appears in a mapped netlist. ``.ci/run`` maps
 ``tests/cases/mapping/counter_nand.v``, a 3-bit counter with an enable and a
 registered NAND, onto each library it has written.
+
+Results
+-------
+
+The figures below are from the CI run of 6268e61 on a fresh clone with an
+empty cache, on the 8-core development machine, with the three corners
+characterised side by side. The per-corner reports in ``results/sample/``
+are written from the same run by ``scripts/sample_report.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v40
+     - ff_100C_1v65
+   * - median error against the kit's tables (signoff reference, at most 25%)
+     - 7.2%
+     - 18.9%
+     - 14.8%
+   * - worst delay or slew against ngspice (signoff arcs), share of 5% or 2 ps
+     - 0.20
+     - 0.27
+     - 0.21
+   * - table points, of which added by refinement
+     - 2,589, 171
+     - 4,247, 253
+     - 2,412, 162
+   * - solver transients
+     - 6,370
+     - 10,651
+     - 5,892
+   * - seconds on one thread
+     - 327
+     - 849
+     - 260
+   * - cells left out
+     - 0
+     - 0
+     - 0
+
+signoff passed its liberty (48 items), logic (12), arcs (138) and reference
+(3) checks on the three libraries, and its rebuilt check found the committed
+samples equal to those just built. The liberty check notes that dfxtp_1's
+setup and hold are missing, and the arcs check compares capacitance only
+roughly; the pin capacitance of inv_1's input is compared with ngspice's
+charge over swing within 2% by ``CellBench.PinCapacitanceAgreesWithNgspice``,
+and the value at the centre of an interval with ngspice's by
+``CellBench.CentreOfAnIntervalAgreesWithNgspice``.
+
+The benchmark at tt_025C_1v80 ran the 490 entries of the kit's grids in
+20.8 s in windowfit against 50.6 s in ngspice, a ratio of 0.41, with a worst
+error of 0.29 of 5% or 2 ps. In that run ``.ci/run`` took 200 s to build and
+test and 849 s to characterise the three corners, the time of the slow
+corner alone.

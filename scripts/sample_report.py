@@ -62,7 +62,7 @@ def main():
         f"| median error against the kit's tables (signoff reference) | {medians[key]['value']:.1f}% (at most 25%) |",
         f"| worst delay or slew against ngspice (signoff arcs) | {share:.2f} of 5% or 2 ps, {item}: {table:.2f} ps against {ngspice:.2f} ps |",
         f"| table points, of which added by refinement | {figures['table_points']:.0f}, {figures['points_added']:.0f} |",
-        f"| worst interval centre after refinement | {figures['worst_centre_share']:.3f} of 1.25% or 0.5 ps |",
+        f"| worst interval centre or outer edge middle after refinement | {figures['worst_centre_share']:.3f} of 1.25% or 0.5 ps |",
         f"| solver transients, seconds | {figures['transients']:.0f}, {figures['seconds']:.0f} s |",
         "| points outside the device tables | 0 (a run with one stops the characterisation) |",
         "",
