@@ -238,7 +238,42 @@ SampleConfig read_config(const std::string& file)
         return name;
     }
 
-    struct CornerFigures {
+    // the bench of every cell, with their decks for one sweep of every geometry
+std::vector<std::unique_ptr<measure::CellBench>> benches_for(const SampleConfig& config, const std::string& netlist,
+                                                             double supply, const measure::Levels& levels,
+                                                             std::vector<const spice::Deck*>& decks)
+{
+    std::vector<std::unique_ptr<measure::CellBench>> benches;
+    for (const auto& cell : config.cells) {
+        std::vector<std::string> outputs;
+        for (const auto& output : cell.outputs)
+            outputs.push_back(output.first);
+        benches.push_back(
+            std::make_unique<measure::CellBench>(netlist, cell.name, supply, levels, cell.inputs, outputs));
+        benches.back()->slave_nodes = cell.slave;
+        decks.push_back(&benches.back()->deck());
+    }
+    return benches;
+}
+
+// the arc's runs for one output edge, and the input edge that gives it
+measure::ArcSetup setup_for(const ArcConfig& arc, bool output_rise, bool& input_rise)
+{
+    measure::ArcSetup setup;
+    setup.input = arc.from;
+    setup.output = arc.to;
+    setup.side = arc.side;
+    setup.clocked = arc.type == "rising_edge";
+    setup.data = arc.data;
+    input_rise = arc.sense == "positive_unate" ? output_rise : !output_rise;
+    if (setup.clocked) {
+        input_rise = true;
+        setup.side[arc.data] = output_rise;
+    }
+    return setup;
+}
+
+struct CornerFigures {
         std::vector<std::string> left_out;
         int points = 0;
         int added = 0;
@@ -275,17 +310,8 @@ SampleConfig read_config(const std::string& file)
 
         // benches first, so that one sweep holds every geometry
         std::string netlist = run.pdk.cell_netlist().string();
-        std::vector<std::unique_ptr<measure::CellBench>> benches;
         std::vector<const spice::Deck*> decks;
-        for (const auto& cell : config.cells) {
-            std::vector<std::string> outputs;
-            for (const auto& output : cell.outputs)
-                outputs.push_back(output.first);
-            benches.push_back(std::make_unique<measure::CellBench>(netlist, cell.name, run.corner.supply, levels,
-                                                                   cell.inputs, outputs));
-            benches.back()->slave_nodes = cell.slave;
-            decks.push_back(&benches.back()->deck());
-        }
+        auto benches = benches_for(config, netlist, run.corner.supply, levels, decks);
         device::TableSet tables = corner_tables(decks, run, runs);
         std::cout << "# " << corner_name << ": device tables " << tables.loaded << " from the cache, " << tables.swept
                   << " swept\n";
@@ -324,13 +350,6 @@ SampleConfig read_config(const std::string& file)
                     timing.timing_sense = arc.sense;
                     timing.timing_type = arc.type;
 
-                    measure::ArcSetup setup;
-                    setup.input = arc.from;
-                    setup.output = arc.to;
-                    setup.side = arc.side;
-                    setup.clocked = arc.type == "rising_edge";
-                    setup.data = arc.data;
-
                     for (bool output_rise : {true, false}) {
                         liberty::TableKind delay_kind = output_rise ? liberty::TableKind::cell_rise : liberty::TableKind::cell_fall;
                         liberty::Table start = liberty::index_of(shipped, cell.name, output_name, arc.from, delay_kind);
@@ -343,12 +362,8 @@ SampleConfig read_config(const std::string& file)
                             throw std::runtime_error(cell.name + " " + output_name + ": template " + start.template_name +
                                                      " is not input_net_transition by total_output_net_capacitance");
 
-                        // the input edge that gives this output edge
-                        bool input_rise = arc.sense == "positive_unate" ? output_rise : !output_rise;
-                        if (setup.clocked) {
-                            input_rise = true;
-                            setup.side[arc.data] = output_rise;
-                        }
+                        bool input_rise = false;
+                        measure::ArcSetup setup = setup_for(arc, output_rise, input_rise);
                         std::string label = cell.name + " " + arc.from + " to " + output_name +
                                             (output_rise ? " rising" : " falling") + " at " + corner_name;
                         auto evaluate = [&](double slew, double load) {
@@ -513,17 +528,8 @@ int command_bench_sample(const std::vector<std::string>& arguments)
     double capacitance_unit = header.units.capacitance_farads;
 
     std::string netlist = run.pdk.cell_netlist().string();
-    std::vector<std::unique_ptr<measure::CellBench>> benches;
     std::vector<const spice::Deck*> decks;
-    for (const auto& cell : config.cells) {
-        std::vector<std::string> outputs;
-        for (const auto& output : cell.outputs)
-            outputs.push_back(output.first);
-        benches.push_back(
-            std::make_unique<measure::CellBench>(netlist, cell.name, supply, levels, cell.inputs, outputs));
-        benches.back()->slave_nodes = cell.slave;
-        decks.push_back(&benches.back()->deck());
-    }
+    auto benches = benches_for(config, netlist, supply, levels, decks);
     device::TableSet tables = corner_tables(decks, run, runs);
 
     // the kit's grid of every table, no point added, in windowfit and then
@@ -541,17 +547,8 @@ int command_bench_sample(const std::vector<std::string>& arguments)
                 liberty::Table grid = liberty::index_of(shipped, cell.name, arc.to, arc.from,
                                                         output_rise ? liberty::TableKind::cell_rise
                                                                     : liberty::TableKind::cell_fall);
-                measure::ArcSetup setup;
-                setup.input = arc.from;
-                setup.output = arc.to;
-                setup.side = arc.side;
-                setup.clocked = arc.type == "rising_edge";
-                setup.data = arc.data;
-                bool input_rise = arc.sense == "positive_unate" ? output_rise : !output_rise;
-                if (setup.clocked) {
-                    input_rise = true;
-                    setup.side[arc.data] = output_rise;
-                }
+                bool input_rise = false;
+                measure::ArcSetup setup = setup_for(arc, output_rise, input_rise);
 
                 // the deck: sources at their levels, the cell, the load, and for a
                 // flip-flop the starting state
