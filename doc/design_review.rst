@@ -579,7 +579,7 @@ chains against ngspice on the kit's models.
        text. Paths and supplies stay in the key: a moved kit or a second
        supply sweeps again and never serves a wrong table.
      - ``TableCacheKey`` test of the ``.spiceinit`` text; the run-folder test
-       of ``reference::spice_init``.
+       of ``ngspice::spice_init``.
    * - C8
      - At ss_n40C_1v28 the 50 mV grid overstates current at grid midpoints
        near threshold by 4.8% (n) and 5.0% (p).

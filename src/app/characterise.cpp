@@ -7,7 +7,7 @@
 #include "measure/cell.h"
 #include "measure/refine.h"
 #include "measure/tran_compare.h"
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <toml++/toml.hpp>
 
@@ -619,9 +619,9 @@ int command_bench_sample(const std::vector<std::string>& arguments)
 
                 fs::path folder = runs / (cell.name + "_" + arc.from + (output_rise ? "_rise" : "_fall"));
                 auto started = std::chrono::steady_clock::now();
-                fs::path log = reference::run_batch(deck.str(), folder);
+                fs::path log = ngspice::run_batch(deck.str(), folder);
                 ngspice_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-                auto reference = reference::read_measurements(log, measurements);
+                auto reference = ngspice::read_measurements(log, measurements);
 
                 std::vector<tran::MeasuredValue> measured;
                 for (size_t point = 0; point < own.size(); ++point) {

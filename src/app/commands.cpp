@@ -7,7 +7,7 @@
 #include "measure/dc_compare.h"
 #include "mna/solve.h"
 #include "mna/topology.h"
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 #include "spice/reader.h"
 
 #include <boost/program_options.hpp>
@@ -77,7 +77,7 @@ int bench_dc(const std::vector<std::string>& arguments)
         std::string stem = deck.stem().string();
         mna::Circuit circuit = spice::read_deck(deck.string());
         auto solution = mna::solve_dc(circuit);
-        auto reference = reference::run_operating_point(circuit, runs / stem);
+        auto reference = ngspice::run_operating_point(circuit, runs / stem);
 
         auto comparison = measure::compare_dc(solution.names, solution.values, reference.values, deck.string());
         std::ofstream(runs / stem / "compare.json") << boost::json::serialize(comparison.record) << "\n";

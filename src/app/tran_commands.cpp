@@ -5,8 +5,8 @@
 #include "measure/recursion.h"
 #include "mna/solve.h"
 #include "measure/tran_compare.h"
-#include "reference/accounting.h"
-#include "reference/batch.h"
+#include "ngspice/accounting.h"
+#include "ngspice/batch.h"
 #include "spice/reader.h"
 #include "tran/engine.h"
 #include "tran/measure.h"
@@ -87,9 +87,9 @@ Compared compare_deck(const fs::path& path, mna::Integration method, const fs::p
     auto measured = tran::measure(deck, tran::run_transient(deck, settings));
     compared.windowfit_ms = elapsed_ms(started);
 
-    std::string text = reference::insert_before_end(read_text(path), ngspice_options(settings));
+    std::string text = ngspice::insert_before_end(read_text(path), ngspice_options(settings));
     started = std::chrono::steady_clock::now();
-    auto reference = reference::run_measurements(deck, text, run_folder);
+    auto reference = ngspice::run_measurements(deck, text, run_folder);
     compared.ngspice_ms = elapsed_ms(started);
 
     compared.errors = measure::compare_crossings(measured, reference, path.string());
@@ -278,10 +278,10 @@ int bench_chain(const std::vector<std::string>& arguments)
 
         fs::path run_folder = runs / "chain" / run.corner.name / stem;
         std::string options = ngspice_options(settings) + ".options acct\n";
-        std::string text = reference::insert_before_end(
+        std::string text = ngspice::insert_before_end(
             read_text(paths[index]), reference_lines.empty() ? ngspice_corner_lines(run, options) : reference_lines + options);
-        auto reference = reference::run_measurements(deck, text, run_folder);
-        double reference_ms = 1000 * reference::transient_seconds(run_folder / "ngspice.log");
+        auto reference = ngspice::run_measurements(deck, text, run_folder);
+        double reference_ms = 1000 * ngspice::transient_seconds(run_folder / "ngspice.log");
 
         for (const auto& [value, rail] : extremes) {
             auto found = reference.find(value.name);

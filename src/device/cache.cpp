@@ -1,6 +1,6 @@
 #include "device/cache.h"
 
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <unistd.h>
 
@@ -316,7 +316,7 @@ TableSet tables_for(const std::vector<mna::Transistor>& transistors, const kit::
     if (distinct.empty())
         return set;
 
-    TableKey keys(table_format, ngspice_version() + "\n" + reference::spice_init);
+    TableKey keys(table_format, ngspice_version() + "\n" + ngspice::spice_init);
     for (const auto& path : kit::model_files(pdk, corner.section))
         keys.add_model_file(path, read_whole(path));
     std::filesystem::create_directories(cache);

@@ -1,6 +1,6 @@
 #include "device/sweep.h"
 
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <sys/wait.h>
 
@@ -601,7 +601,7 @@ std::vector<Table> run_sweep(const kit::Pdk& pdk, const kit::Corner& corner,
                              const SweepGrid& grid)
 {
     std::string deck = sweep_deck(pdk, corner, geometries, grid);
-    std::filesystem::path log = reference::run_batch(deck, run_folder);
+    std::filesystem::path log = ngspice::run_batch(deck, run_folder);
     std::filesystem::path raw = run_folder / sweep_raw_name;
     if (!std::filesystem::exists(raw))
         throw std::runtime_error(log.string() + ": ngspice wrote no " + raw.string());

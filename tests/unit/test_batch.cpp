@@ -1,4 +1,4 @@
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <gtest/gtest.h>
 
@@ -9,8 +9,8 @@
 namespace windowfit {
 namespace {
 
-using reference::insert_before_end;
-using reference::read_measurements;
+using ngspice::insert_before_end;
+using ngspice::read_measurements;
 
 const std::vector<std::string> names{"delay_out_rise", "output_fall_crossing_time", "slew"};
 

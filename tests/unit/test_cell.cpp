@@ -1,7 +1,7 @@
 #include "device/cache.h"
 #include "kit/corner.h"
 #include "measure/cell.h"
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <gtest/gtest.h>
 
@@ -60,8 +60,8 @@ protected:
                            ".include " + pdk.cell_netlist().string() + "\n.options reltol=1e-4\n" +
                            "vdd vpwr 0 1.8\nx1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1\n" + body + ".end\n";
         fs::path folder = runs / name;
-        fs::path log = reference::run_batch(deck, folder);
-        return reference::read_measurements(log, measurements);
+        fs::path log = ngspice::run_batch(deck, folder);
+        return ngspice::read_measurements(log, measurements);
     }
 
     static kit::Pdk pdk;

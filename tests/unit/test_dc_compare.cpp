@@ -1,7 +1,7 @@
 #include "circuits.h"
 #include "measure/dc_compare.h"
 #include "mna/topology.h"
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <gtest/gtest.h>
 
@@ -59,7 +59,7 @@ TEST(DcErrors, WorstInEitherOrder)
 
 TEST(DcCompare, AgainstTheRawFile)
 {
-    auto reference = reference::read_ascii_raw(case_path("raw/worked_example.raw"));
+    auto reference = ngspice::read_ascii_raw(case_path("raw/worked_example.raw"));
     ASSERT_EQ(reference.values.size(), 3u);
     auto comparison = measure::compare_dc({"v(1)", "v(2)", "i(v1)"}, {6, 4.8, -0.6}, reference.values, "worked example");
     EXPECT_NEAR(comparison.errors.voltage_fv, 0.888, 0.001);
@@ -75,9 +75,9 @@ TEST(DcCompare, AgainstTheRawFile)
 
 TEST(DcCompare, GarbledOrMissingRawFileFails)
 {
-    expect_error_at([] { reference::read_ascii_raw(case_path("raw/garbled.raw")); }, "garbled.raw:14:");
-    expect_error_at([] { reference::read_ascii_raw(case_path("raw/truncated.raw")); }, "truncated.raw: incomplete");
-    expect_error_at([] { reference::read_ascii_raw(case_path("raw/no_such.raw")); }, "no_such.raw");
+    expect_error_at([] { ngspice::read_ascii_raw(case_path("raw/garbled.raw")); }, "garbled.raw:14:");
+    expect_error_at([] { ngspice::read_ascii_raw(case_path("raw/truncated.raw")); }, "truncated.raw: incomplete");
+    expect_error_at([] { ngspice::read_ascii_raw(case_path("raw/no_such.raw")); }, "no_such.raw");
 }
 
 TEST(DcCompare, RawFileOfAnotherPlotOrWithTwinNamesFails)
@@ -85,11 +85,11 @@ TEST(DcCompare, RawFileOfAnotherPlotOrWithTwinNamesFails)
     auto folder = std::filesystem::path(::testing::TempDir());
     std::ofstream(folder / "constants.raw") << "Title: t\nPlotname: constants\nFlags: complex\nNo. Variables: 1\n"
                                                "No. Points: 1\nVariables:\n\t0\tpi\tnotype\nValues:\n 0\t3.14\n";
-    expect_error_at([&] { reference::read_ascii_raw(folder / "constants.raw"); }, "constants.raw:2: the plot is not");
+    expect_error_at([&] { ngspice::read_ascii_raw(folder / "constants.raw"); }, "constants.raw:2: the plot is not");
     std::ofstream(folder / "twins.raw") << "Title: t\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\n"
                                            "No. Points: 1\nVariables:\n\t0\ti(v2)\tcurrent\n\t1\ti(v2)\tcurrent\n"
                                            "Values:\n 0\t1\n\t2\n";
-    expect_error_at([&] { reference::read_ascii_raw(folder / "twins.raw"); }, "twins.raw:8: variable i(v2) appears twice");
+    expect_error_at([&] { ngspice::read_ascii_raw(folder / "twins.raw"); }, "twins.raw:8: variable i(v2) appears twice");
 }
 
 TEST(HandValues, ReadsFractions)
@@ -122,7 +122,7 @@ TEST(NgspiceRun, CircuitWithAFindingIsNeverSent)
     add(circuit, ElementKind::current_source, "i2", "2", "float", 1);
     auto folder = std::filesystem::path(::testing::TempDir()) / "windowfit_lint_refusal";
     std::filesystem::remove_all(folder);
-    EXPECT_THROW(reference::run_operating_point(circuit, folder), mna::TopologyError);
+    EXPECT_THROW(ngspice::run_operating_point(circuit, folder), mna::TopologyError);
     EXPECT_FALSE(std::filesystem::exists(folder / "deck.sp"));
 }
 
@@ -131,7 +131,7 @@ TEST(NgspiceRun, MissingSimulatorFails)
     std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
     setenv("PATH", "/nonexistent", 1);
     auto folder = std::filesystem::path(::testing::TempDir()) / "windowfit_no_ngspice";
-    expect_error_at([&] { reference::run_operating_point(worked_example(), folder); }, "ngspice is not on PATH");
+    expect_error_at([&] { ngspice::run_operating_point(worked_example(), folder); }, "ngspice is not on PATH");
     setenv("PATH", saved.c_str(), 1);
 }
 

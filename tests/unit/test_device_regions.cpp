@@ -2,7 +2,7 @@
 #include "device/interpolate.h"
 #include "device/sweep.h"
 #include "kit/corner.h"
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <gtest/gtest.h>
 
@@ -191,7 +191,7 @@ std::string reference_deck(const mna::Transistor& device, const kit::Pdk& pdk, c
 // naming the log
 Reference read_reference(const fs::path& log, const mna::Transistor& device)
 {
-    std::map<std::string, double> printed = reference::read_measurements(log, printed_names(device));
+    std::map<std::string, double> printed = ngspice::read_measurements(log, printed_names(device));
 
     // ngspice prints p-channel charges with the n-channel sign
     Reference reference;
@@ -234,7 +234,7 @@ protected:
             start = std::chrono::steady_clock::now();
             for (const mna::Transistor* device : {&nfet, &pfet}) {
                 fs::path folder = runs / (device->polarity == 1 ? "nfet" : "pfet");
-                fs::path log = reference::run_batch(reference_deck(*device, pdk, corner), folder);
+                fs::path log = ngspice::run_batch(reference_deck(*device, pdk, corner), folder);
                 references[device->polarity] = read_reference(log, *device);
             }
             seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

@@ -1,6 +1,6 @@
 #include "device/cache.h"
 #include "device/sweep.h"
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <gtest/gtest.h>
 
@@ -769,8 +769,8 @@ std::map<std::string, double> operating_points(const fs::path& run_folder)
     for (const auto& name : names)
         deck << " " << name;
     deck << "\nquit\n.endc\n.end\n";
-    fs::path log = reference::run_batch(deck.str(), run_folder);
-    return reference::read_measurements(log, names);
+    fs::path log = ngspice::run_batch(deck.str(), run_folder);
+    return ngspice::read_measurements(log, names);
 }
 
 class SweepRealTables : public ::testing::Test {
@@ -901,8 +901,8 @@ std::vector<double> ramp_charges(const std::vector<Ramp>& ramps, const fs::path&
     for (size_t i = 0; i < ramps.size(); ++i)
         deck << ".meas tran q" << i + 1 << " integ i(vg" << i + 1 << ")\n";
     deck << ".end\n";
-    fs::path log = reference::run_batch(deck.str(), run_folder);
-    std::map<std::string, double> measured = reference::read_measurements(log, names);
+    fs::path log = ngspice::run_batch(deck.str(), run_folder);
+    std::map<std::string, double> measured = ngspice::read_measurements(log, names);
 
     // i(vg) runs from the source's + node through the source, out of the gate
     std::vector<double> charges;

@@ -1,6 +1,6 @@
 #include "device/cache.h"
 #include "device/sweep.h"
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include <gtest/gtest.h>
 
@@ -119,7 +119,7 @@ const std::string version_line = "** ngspice-45 : Circuit level simulation progr
 
 struct KeyParts {
     std::string format = device::table_format;
-    std::string ngspice = version_line + "\n" + reference::spice_init;
+    std::string ngspice = version_line + "\n" + ngspice::spice_init;
     kit::Corner corner = typical();
     mna::Transistor geometry = nfet;
     SweepGrid grid;
@@ -153,7 +153,7 @@ TEST(TableCacheKey, EveryPartChangesTheKey)
     };
     change("format version", [](KeyParts& parts) { parts.format = "windowfit device table 0"; });
     change("ngspice version", [](KeyParts& parts) {
-        parts.ngspice = std::string("** ngspice-44 : Circuit level simulation program\n") + reference::spice_init;
+        parts.ngspice = std::string("** ngspice-44 : Circuit level simulation program\n") + ngspice::spice_init;
     });
     change("gate and drain step", [](KeyParts& parts) { parts.grid.bias_step = 0.025; });
     change("body step", [](KeyParts& parts) { parts.grid.body_step = 0.05; });
@@ -187,7 +187,7 @@ TEST(TableCacheKey, SpiceInitChangesTheKey)
 {
     KeyParts parts;
     std::string current = parts.key();
-    EXPECT_EQ(std::string(reference::spice_init), "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n");
+    EXPECT_EQ(std::string(ngspice::spice_init), "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n");
 
     std::vector<std::pair<std::string, std::string>> other_inits{
         {"one thread alone", "set num_threads=1\n"},
@@ -201,7 +201,7 @@ TEST(TableCacheKey, SpiceInitChangesTheKey)
         EXPECT_TRUE(keys.insert(parts.key()).second) << name << " left the key as it was";
     }
 
-    parts.ngspice = version_line + "\n" + reference::spice_init;
+    parts.ngspice = version_line + "\n" + ngspice::spice_init;
     EXPECT_EQ(parts.key(), current);
 }
 
@@ -511,7 +511,7 @@ TEST(TableCacheSweep, RunFolderTakesTheKeyedSpiceInit)
 {
     FailedSweep failure = failed_sweep("failing_ngspice");
     ASSERT_TRUE(fs::exists(failure.run / ".spiceinit")) << failure.message;
-    EXPECT_EQ(file_bytes(failure.run / ".spiceinit"), reference::spice_init);
+    EXPECT_EQ(file_bytes(failure.run / ".spiceinit"), ngspice::spice_init);
     fs::remove_all(failure.cache.parent_path());
 }
 
@@ -563,7 +563,7 @@ TEST(TableCacheSweep, MissingNgspiceIsAnError)
         EXPECT_EQ(std::string(error.what()), "ngspice is not on PATH");
     }
     try {
-        reference::run_batch("title\n.end\n", folder / "run");
+        ngspice::run_batch("title\n.end\n", folder / "run");
         ADD_FAILURE() << "a run without ngspice";
     } catch (const std::runtime_error& error) {
         EXPECT_EQ(std::string(error.what()), (folder / "run" / "ngspice.log").string() + ": ngspice is not on PATH");
@@ -584,7 +584,7 @@ TEST(TableCacheSweep, NoTransistorsNeedNoNgspice)
 // ngspice first on PATH
 fs::path cached_file(const fs::path& cache, const mna::Transistor& geometry, const SweepGrid& grid = {})
 {
-    device::TableKey key(device::table_format, device::ngspice_version() + "\n" + reference::spice_init);
+    device::TableKey key(device::table_format, device::ngspice_version() + "\n" + ngspice::spice_init);
     for (const auto& path : kit::model_files(sky130(), "tt"))
         key.add_model_file(path, file_bytes(path));
     return device::table_file(cache, key.key(device::sweep_deck(sky130(), typical(), {geometry}, grid)));

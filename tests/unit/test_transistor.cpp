@@ -1,5 +1,5 @@
 #include "device/table.h"
-#include "reference/accounting.h"
+#include "ngspice/accounting.h"
 #include "spice/reader.h"
 #include "tran/engine.h"
 
@@ -275,14 +275,14 @@ std::filesystem::path log_with(const std::string& text)
 TEST(NgspiceAccounting, TransientTimeFromTheLog)
 {
     auto path = log_with("Total analysis time (seconds) = 0.5\nTransient analysis time = 0.358086 \nTransient load time = 0.2\n");
-    EXPECT_DOUBLE_EQ(windowfit::reference::transient_seconds(path), 0.358086);
+    EXPECT_DOUBLE_EQ(windowfit::ngspice::transient_seconds(path), 0.358086);
 }
 
 TEST(NgspiceAccounting, MissingGarbledOrRepeatedTimeFails)
 {
     auto message = [](const std::string& text) {
         try {
-            windowfit::reference::transient_seconds(log_with(text));
+            windowfit::ngspice::transient_seconds(log_with(text));
         } catch (const std::runtime_error& error) {
             return std::string(error.what());
         }
@@ -292,7 +292,7 @@ TEST(NgspiceAccounting, MissingGarbledOrRepeatedTimeFails)
     EXPECT_NE(message("Transient analysis time = fast\n").find(":1: unreadable"), std::string::npos);
     EXPECT_NE(message("Transient analysis time = 0.1\nTransient analysis time = 0.2\n").find(":2: "), std::string::npos);
     EXPECT_NE(message("Transient analysis time = -0.1\n").find("unreadable"), std::string::npos);
-    EXPECT_THROW(windowfit::reference::transient_seconds("/nonexistent/ngspice.log"), std::runtime_error);
+    EXPECT_THROW(windowfit::ngspice::transient_seconds("/nonexistent/ngspice.log"), std::runtime_error);
 }
 
 }

@@ -1,4 +1,4 @@
-#include "reference/batch.h"
+#include "ngspice/batch.h"
 
 #include "mna/topology.h"
 #include "spice/deck.h"
@@ -16,7 +16,7 @@
 #include <stdexcept>
 #include <vector>
 
-namespace windowfit::reference {
+namespace windowfit::ngspice {
 
 namespace {
 

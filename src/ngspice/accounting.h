@@ -2,7 +2,7 @@
 
 #include <filesystem>
 
-namespace windowfit::reference {
+namespace windowfit::ngspice {
 
 // "Transient analysis time = S" that ngspice prints with .options acct; a
 // log without exactly one such line, or an unreadable value, is an error

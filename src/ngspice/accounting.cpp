@@ -1,4 +1,4 @@
-#include "reference/accounting.h"
+#include "ngspice/accounting.h"
 
 #include <cmath>
 #include <cstdlib>
@@ -6,7 +6,7 @@
 #include <stdexcept>
 #include <string>
 
-namespace windowfit::reference {
+namespace windowfit::ngspice {
 
 double transient_seconds(const std::filesystem::path& log)
 {

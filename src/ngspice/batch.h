@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-namespace windowfit::reference {
+namespace windowfit::ngspice {
 
 // the .spiceinit of every run folder
 extern const char* const spice_init;
