@@ -2,14 +2,14 @@
 
 #include "app/arguments.h"
 #include "app/corner_run.h"
+#include "config/sample.h"
+#include "kit/lef.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
 #include "measure/cell.h"
 #include "measure/refine.h"
 #include "measure/tran_compare.h"
 #include "ngspice/batch.h"
-
-#include <toml++/toml.hpp>
 
 #include <boost/program_options.hpp>
 
@@ -29,180 +29,6 @@ namespace fs = std::filesystem;
 namespace windowfit::app {
 
 namespace {
-
-// a configuration error names the file and the line of the value at fault
-[[noreturn]] void config_error(const std::string& file, const toml::node* node, const std::string& message)
-{
-    int line = node ? static_cast<int>(node->source().begin.line) : 0;
-    throw mna::InputError({file, line}, message);
-}
-
-std::string text_of(const std::string& file, const toml::table& table, const std::string& key)
-{
-    const toml::node* node = table.get(key);
-    if (!node || !node->is_string())
-        config_error(file, node ? node : &table, key + " must be a string");
-    return node->value<std::string>().value();
-}
-
-std::vector<std::string> texts_of(const std::string& file, const toml::table& table, const std::string& key)
-{
-    const toml::node* node = table.get(key);
-    if (!node || !node->is_array())
-        config_error(file, node ? node : &table, key + " must be an array of strings");
-    std::vector<std::string> texts;
-    for (const auto& item : *node->as_array()) {
-        if (!item.is_string())
-            config_error(file, &item, key + " must hold strings only");
-        texts.push_back(item.value<std::string>().value());
-    }
-    return texts;
-}
-
-std::map<std::string, bool> levels_of(const std::string& file, const toml::node* node, const std::string& what)
-{
-    std::map<std::string, bool> levels;
-    if (!node)
-        return levels;
-    if (!node->is_table())
-        config_error(file, node, what + " must be a table of pin = true or false");
-    for (const auto& [key, value] : *node->as_table()) {
-        if (!value.is_boolean())
-            config_error(file, &value, what + "." + std::string(key.str()) + " must be true or false");
-        levels[std::string(key.str())] = value.value<bool>().value();
-    }
-    return levels;
-}
-
-struct ArcConfig {
-    std::string from;
-    std::string to;
-    std::string sense;
-    std::string type = "combinational";
-    std::string data;
-    std::map<std::string, bool> side;
-};
-
-struct CellConfig {
-    std::string name;
-    std::vector<std::string> inputs;
-    std::vector<std::pair<std::string, std::string>> outputs;  // name, function
-    std::string clock;
-    std::optional<liberty::FlipFlop> flip_flop;
-    std::vector<ArcConfig> arcs;
-    std::map<std::string, bool> slave;
-    std::map<std::string, std::map<std::string, bool>> capacitance_side;
-};
-
-struct SampleConfig {
-    std::string file;
-    std::string name;
-    std::vector<std::string> corners;
-    std::string output;
-    std::vector<CellConfig> cells;
-};
-
-SampleConfig read_config(const std::string& file)
-{
-    SampleConfig config;
-    config.file = file;
-    toml::table root;
-    try {
-            root = toml::parse_file(file);
-        } catch (const toml::parse_error& error) {
-            throw mna::InputError({file, static_cast<int>(error.source().begin.line)}, std::string(error.description()));
-        }
-        config.name = text_of(file, root, "name");
-        config.corners = texts_of(file, root, "corners");
-        config.output = text_of(file, root, "output");
-        const toml::array* cells = root.get_as<toml::array>("cell");
-        if (!cells || cells->empty())
-            config_error(file, &root, "no [[cell]]");
-        for (const auto& item : *cells) {
-            const toml::table* table = item.as_table();
-            if (!table)
-                config_error(file, &item, "[[cell]] must be a table");
-            CellConfig cell;
-            cell.name = text_of(file, *table, "name");
-            cell.inputs = texts_of(file, *table, "inputs");
-            const toml::array* outputs = table->get_as<toml::array>("outputs");
-            if (!outputs || outputs->empty())
-                config_error(file, table, cell.name + ": outputs must list name and function");
-            for (const auto& output : *outputs) {
-                const toml::table* pin = output.as_table();
-                if (!pin)
-                    config_error(file, &output, cell.name + ": an output is { name, function }");
-                cell.outputs.emplace_back(text_of(file, *pin, "name"), text_of(file, *pin, "function"));
-            }
-            if (table->get("clock"))
-                cell.clock = text_of(file, *table, "clock");
-            if (const toml::table* flip_flop = table->get_as<toml::table>("flip_flop")) {
-                liberty::FlipFlop group;
-                group.next_state = text_of(file, *flip_flop, "next_state");
-                group.clocked_on = text_of(file, *flip_flop, "clocked_on");
-                cell.flip_flop = group;
-            }
-            const toml::array* arcs = table->get_as<toml::array>("arcs");
-            if (!arcs || arcs->empty())
-                config_error(file, table, cell.name + ": no arcs");
-            for (const auto& arc_item : *arcs) {
-                const toml::table* arc_table = arc_item.as_table();
-                if (!arc_table)
-                    config_error(file, &arc_item, cell.name + ": an arc is a table");
-                ArcConfig arc;
-                arc.from = text_of(file, *arc_table, "from");
-                arc.to = text_of(file, *arc_table, "to");
-                arc.sense = text_of(file, *arc_table, "sense");
-                if (arc_table->get("type"))
-                    arc.type = text_of(file, *arc_table, "type");
-                if (arc_table->get("data"))
-                    arc.data = text_of(file, *arc_table, "data");
-                arc.side = levels_of(file, arc_table->get("side"), cell.name + " side");
-                if (arc.sense != "negative_unate" && arc.sense != "positive_unate" && arc.sense != "non_unate")
-                    config_error(file, arc_table->get("sense"), cell.name + ": sense " + arc.sense + " is not a Liberty timing_sense");
-                if (arc.type != "combinational" && arc.type != "rising_edge")
-                    config_error(file, arc_table->get("type"), cell.name + ": type " + arc.type + " is not characterised");
-                if (arc.type == "rising_edge" && arc.data.empty())
-                    config_error(file, arc_table, cell.name + ": a rising_edge arc names its data pin");
-                cell.arcs.push_back(arc);
-            }
-            cell.slave = levels_of(file, table->get("slave"), cell.name + " slave");
-            if (const toml::table* sides = table->get_as<toml::table>("capacitance_side"))
-                for (const auto& [pin, levels] : *sides)
-                    cell.capacitance_side[std::string(pin.str())] =
-                        levels_of(file, &levels, cell.name + " capacitance_side." + std::string(pin.str()));
-            config.cells.push_back(cell);
-        }
-        return config;
-    }
-
-    // area from the kit's LEF: SIZE w BY h of the cell's MACRO, in square micrometres
-    double lef_area(const fs::path& lef, const std::string& cell)
-    {
-        std::ifstream in(lef);
-        if (!in)
-            throw mna::InputError({lef.string(), 0}, "cannot open the LEF");
-        bool inside = false;
-        int line_number = 0;
-        for (std::string line; std::getline(in, line);) {
-            ++line_number;
-            std::istringstream fields(line);
-            std::string word;
-            fields >> word;
-            if (word == "MACRO") {
-                std::string name;
-                fields >> name;
-                inside = name == cell;
-            } else if (inside && word == "SIZE") {
-                double width = 0, height = 0;
-                std::string by;
-                if (!(fields >> width >> by >> height) || by != "BY" || !(width > 0) || !(height > 0))
-                    throw mna::InputError({lef.string(), line_number}, "unreadable SIZE of " + cell);
-                return width * height;
-            }
-        }
-        throw mna::InputError({lef.string(), 0}, "no MACRO " + cell + " with a SIZE");
-    }
 
     measure::Levels levels_of(const liberty::Thresholds& thresholds)
     {
@@ -239,7 +65,7 @@ SampleConfig read_config(const std::string& file)
     }
 
     // the bench of every cell, with their decks for one sweep of every geometry
-std::vector<std::unique_ptr<measure::CellBench>> benches_for(const SampleConfig& config, const std::string& netlist,
+std::vector<std::unique_ptr<measure::CellBench>> benches_for(const config::Sample& config, const std::string& netlist,
                                                              double supply, const measure::Levels& levels,
                                                              std::vector<const spice::Deck*>& decks)
 {
@@ -257,7 +83,7 @@ std::vector<std::unique_ptr<measure::CellBench>> benches_for(const SampleConfig&
 }
 
 // the arc's runs for one output edge, and the input edge that gives it
-measure::ArcSetup setup_for(const ArcConfig& arc, bool output_rise, bool& input_rise)
+measure::ArcSetup setup_for(const config::SampleArc& arc, bool output_rise, bool& input_rise)
 {
     measure::ArcSetup setup;
     setup.input = arc.from;
@@ -282,7 +108,7 @@ struct CornerFigures {
         double seconds = 0;
     };
 
-    CornerFigures characterise_corner(const SampleConfig& config, const std::string& corner_name, const fs::path& runs,
+    CornerFigures characterise_corner(const config::Sample& config, const std::string& corner_name, const fs::path& runs,
                                       liberty::Library& library)
     {
         auto started = std::chrono::steady_clock::now();
@@ -318,7 +144,7 @@ struct CornerFigures {
 
         fs::path lef = run.pdk.root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef";
         for (size_t index = 0; index < config.cells.size(); ++index) {
-            const CellConfig& cell = config.cells[index];
+            const config::SampleCell& cell = config.cells[index];
             const measure::CellBench& bench = *benches[index];
             tran::DeviceTables devices = tables_of(bench.deck().circuit, tables);
 
@@ -328,7 +154,7 @@ struct CornerFigures {
 
             liberty::Cell out;
             out.name = cell.name;
-            out.area = lef_area(lef, cell.name);
+            out.area = kit::lef_area(lef, cell.name);
             out.pg_pins = {{"VGND", "primary_ground", "VGND"},
                            {"VNB", "pwell", "VNB"},
                            {"VPB", "nwell", "VPB"},
@@ -464,7 +290,7 @@ int command_characterise(const std::vector<std::string>& arguments)
     // progress lines as they come, because a corner takes minutes
     std::cout << std::unitbuf;
 
-    SampleConfig config = read_config(values["config"].as<std::string>());
+    config::Sample config = config::read_sample(values["config"].as<std::string>());
     std::vector<std::string> corners = config.corners;
     if (values.count("corner")) {
         corners = values["corner"].as<std::vector<std::string>>();
@@ -511,7 +337,7 @@ int command_bench_sample(const std::vector<std::string>& arguments)
     auto values = parse(arguments, options, positional);
     std::cout << std::unitbuf;
 
-    SampleConfig config = read_config(values["config"].as<std::string>());
+    config::Sample config = config::read_sample(values["config"].as<std::string>());
     std::string corner_name = values["corner"].as<std::string>();
     if (std::find(config.corners.begin(), config.corners.end(), corner_name) == config.corners.end())
         throw std::invalid_argument("corner " + corner_name + " is not one of " + config.file);
@@ -539,7 +365,7 @@ int command_bench_sample(const std::vector<std::string>& arguments)
     std::vector<measure::CrossingError> errors;
     auto level = [&](double share) { return figure(share * supply, 6); };
     for (size_t index = 0; index < config.cells.size(); ++index) {
-        const CellConfig& cell = config.cells[index];
+        const config::SampleCell& cell = config.cells[index];
         const measure::CellBench& bench = *benches[index];
         tran::DeviceTables devices = tables_of(bench.deck().circuit, tables);
         for (const auto& arc : cell.arcs) {
