@@ -31,8 +31,6 @@ namespace {
 // a cell's function is the same at every corner, so one kit corner serves
 const char* const kit_corner = "tt_025C_1v80";
 
-const int proof_depth = 5;
-
 // ABC refuses a library of fewer than three cell classes, and an inverter and
 // a NAND are two. ABC's copy of the library gets this buffer of prohibitive
 // area as the third class; the cell check fails any netlist that uses it.
@@ -118,67 +116,9 @@ LibertyCells read_liberty_cells(const std::string& file)
     return liberty;
 }
 
-std::string quoted(const fs::path& path)
-{
-    return "\"" + path.string() + "\"";
-}
-
-std::string map_script(const fs::path& liberty, const fs::path& design, const std::string& top,
-                       const std::vector<std::string>& cells, const fs::path& kit_liberty)
-{
-    std::string depth = std::to_string(proof_depth);
-    std::ostringstream script;
-    script << "# mapping\n"
-           << "read_liberty -lib " << quoted(liberty) << "\n"
-           << "read_verilog -sv " << quoted(design) << "\n"
-           << "synth -top " << top << " -flatten\n"
-           << "check -assert\n"
-           << "design -save generic\n"
-           << "dfflibmap -liberty " << quoted(liberty) << "\n"
-           << "abc -liberty abc_cells.lib\n"
-           << "opt_clean\n"
-           << "stat\n"
-           << "write_verilog -noattr mapped.v\n"
-           << "write_json mapped.json\n";
-
-    // the SAT models behind the equiv passes ignore which clock edge a
-    // flip-flop takes, so clk2fflogic turns the edge into explicit logic
-    // first; a flip-flop on the wrong edge then fails its proof
-    script << "\n# cell functions against the kit's\n"
-           << "design -reset\n"
-           << "read_liberty " << quoted(liberty) << "\n";
-    for (const auto& cell : cells)
-        script << "rename " << cell << " library_" << cell << "\n";
-    script << "read_liberty -ignore_miss_func " << quoted(kit_liberty) << "\n"
-           << "clk2fflogic\n";
-    for (const auto& cell : cells)
-        script << "equiv_make library_" << cell << " " << cell << " compare_" << cell << "\n";
-    script << "equiv_simple -seq " << depth << " compare_*\n"
-           << "equiv_induct -seq " << depth << " compare_*\n"
-           << "tee -q -o cell_functions.txt equiv_status compare_*\n";
-
-    // equiv_induct proves that matched signals stay equal once they have been
-    // equal for the proof depth; a register that equiv_make cannot match by
-    // name is left free, so its cone stays unproven and the check fails
-    script << "\n# mapped netlist against the design\n"
-           << "design -reset\n"
-           << "read_liberty -ignore_miss_func " << quoted(kit_liberty) << "\n"
-           << "read_verilog mapped.v\n"
-           << "hierarchy -check -top " << top << "\n"
-           << "flatten\n"
-           << "check -assert\n"
-           << "rename " << top << " design_gate\n"
-           << "design -copy-from generic -as design_gold " << top << "\n"
-           << "clk2fflogic\n"
-           << "equiv_make design_gold design_gate design_equiv\n"
-           << "hierarchy -top design_equiv\n"
-           << "equiv_simple -seq " << depth << "\n"
-           << "equiv_induct -seq " << depth << "\n"
-           << "tee -q -o design_equivalence.txt equiv_status\n";
-    return script.str();
-}
-
-int run_yosys(const fs::path& folder)
+// the script's inputs go in the environment of yosys, so that no path is
+// ever quoted for Tcl
+int run_yosys(const fs::path& folder, const fs::path& script, const std::map<std::string, std::string>& inputs)
 {
     std::string temporary = (folder / "tmp").string();
     pid_t child = fork();
@@ -194,7 +134,9 @@ int run_yosys(const fs::path& folder)
         dup2(log, STDERR_FILENO);
         // abc keeps its scratch folders and a Liberty cache under TMPDIR
         setenv("TMPDIR", temporary.c_str(), 1);
-        execlp("yosys", "yosys", "-Q", "-s", "map.ys", static_cast<char*>(nullptr));
+        for (const auto& [name, value] : inputs)
+            setenv(name.c_str(), value.c_str(), 1);
+        execlp("yosys", "yosys", "-Q", "-c", script.c_str(), static_cast<char*>(nullptr));
         _exit(127);
     }
     int status = 0;
@@ -371,7 +313,8 @@ int command_map(const std::vector<std::string>& arguments)
     options.add_options()("liberty", po::value<std::string>()->required(), "cell library")(
         "design", po::value<std::string>()->required(), "Verilog design")(
         "top", po::value<std::string>()->required(), "top module")(
-        "work", po::value<std::string>()->default_value("build/runs/map"), "run folders");
+        "work", po::value<std::string>()->default_value("build/runs/map"), "run folders")(
+        "script", po::value<std::string>()->default_value(WINDOWFIT_SOURCE_DIR "/yosys/map.tcl"), "Yosys Tcl script");
     po::positional_options_description positional;
     positional.add("liberty", 1).add("design", 1);
     auto values = parse(arguments, options, positional);
@@ -382,6 +325,9 @@ int command_map(const std::vector<std::string>& arguments)
     LibertyCells liberty = read_liberty_cells(liberty_file);
     if (!fs::is_regular_file(design_file))
         throw mna::InputError({design_file, 0}, "no such design file");
+    fs::path script = fs::absolute(values["script"].as<std::string>());
+    if (!fs::is_regular_file(script))
+        throw mna::InputError({script.string(), 0}, "no such Yosys script");
     fs::path kit_liberty = kit::find_pdk().cell_liberty(kit_corner);
     if (!fs::is_regular_file(kit_liberty))
         throw mna::InputError({kit_liberty.string(), 0}, "no kit Liberty to compare cell functions with");
@@ -395,10 +341,17 @@ int command_map(const std::vector<std::string>& arguments)
                liberty.text.substr(0, liberty.first_cell) + filler_group() + liberty.text.substr(liberty.first_cell));
     fs::path liberty_path = fs::absolute(liberty_file);
     fs::path design_path = fs::absolute(design_file);
-    write_text(folder / "map.ys", map_script(liberty_path, design_path, top, liberty.names, kit_liberty));
+    std::string cells;
+    for (const auto& cell : liberty.names)
+        cells += (cells.empty() ? "" : " ") + cell;
+    std::map<std::string, std::string> inputs{{"WINDOWFIT_MAP_LIBERTY", liberty_path.string()},
+                                              {"WINDOWFIT_MAP_DESIGN", design_path.string()},
+                                              {"WINDOWFIT_MAP_TOP", top},
+                                              {"WINDOWFIT_MAP_CELLS", cells},
+                                              {"WINDOWFIT_MAP_KIT_LIBERTY", kit_liberty.string()}};
 
     auto start = std::chrono::steady_clock::now();
-    int status = run_yosys(folder);
+    int status = run_yosys(folder, script, inputs);
     std::chrono::duration<double> spent = std::chrono::steady_clock::now() - start;
     if (status == 127)
         throw std::runtime_error("yosys is not on PATH");
