@@ -1,7 +1,8 @@
 #include "device/sha256.h"
 
-#include <algorithm>
-#include <cstring>
+#include <openssl/err.h>
+#include <openssl/evp.h>
+
 #include <fstream>
 #include <stdexcept>
 #include <vector>
@@ -10,93 +11,54 @@ namespace windowfit::device {
 
 namespace {
 
-constexpr std::array<std::uint32_t, 64> round_constants{
-    0x428a2f98, 0x71374491, 0xb5c0fbcf, 0xe9b5dba5, 0x3956c25b, 0x59f111f1, 0x923f82a4, 0xab1c5ed5,
-    0xd807aa98, 0x12835b01, 0x243185be, 0x550c7dc3, 0x72be5d74, 0x80deb1fe, 0x9bdc06a7, 0xc19bf174,
-    0xe49b69c1, 0xefbe4786, 0x0fc19dc6, 0x240ca1cc, 0x2de92c6f, 0x4a7484aa, 0x5cb0a9dc, 0x76f988da,
-    0x983e5152, 0xa831c66d, 0xb00327c8, 0xbf597fc7, 0xc6e00bf3, 0xd5a79147, 0x06ca6351, 0x14292967,
-    0x27b70a85, 0x2e1b2138, 0x4d2c6dfc, 0x53380d13, 0x650a7354, 0x766a0abb, 0x81c2c92e, 0x92722c85,
-    0xa2bfe8a1, 0xa81a664b, 0xc24b8b70, 0xc76c51a3, 0xd192e819, 0xd6990624, 0xf40e3585, 0x106aa070,
-    0x19a4c116, 0x1e376c08, 0x2748774c, 0x34b0bcb5, 0x391c0cb3, 0x4ed8aa4a, 0x5b9cca4f, 0x682e6ff3,
-    0x748f82ee, 0x78a5636f, 0x84c87814, 0x8cc70208, 0x90befffa, 0xa4506ceb, 0xbef9a3f7, 0xc67178f2,
-};
-
-std::uint32_t rotate_right(std::uint32_t word, int count)
+// a failed call is an error with OpenSSL's reason, never a digest
+void check(int status, const char* call)
 {
-    return (word >> count) | (word << (32 - count));
+    if (status == 1)
+        return;
+    char reason[256] = "no reason given";
+    if (unsigned long code = ERR_get_error())
+        ERR_error_string_n(code, reason, sizeof reason);
+    throw std::runtime_error(std::string("SHA-256: ") + call + " failed: " + reason);
 }
 
+EVP_MD_CTX* new_context()
+{
+    EVP_MD_CTX* context = EVP_MD_CTX_new();
+    if (!context)
+        check(0, "EVP_MD_CTX_new");
+    return context;
+}
+
+}
+
+void Sha256::Free::operator()(evp_md_ctx_st* context) const
+{
+    EVP_MD_CTX_free(context);
 }
 
 Sha256::Sha256()
-    : state_{0x6a09e667, 0xbb67ae85, 0x3c6ef372, 0xa54ff53a, 0x510e527f, 0x9b05688c, 0x1f83d9ab, 0x5be0cd19}
+    : context_(new_context())
 {
+    check(EVP_DigestInit_ex(context_.get(), EVP_sha256(), nullptr), "EVP_DigestInit_ex");
 }
 
-void Sha256::compress(const std::uint8_t* block)
+Sha256::Sha256(const Sha256& other)
+    : context_(new_context())
 {
-    std::array<std::uint32_t, 64> schedule;
-    for (int i = 0; i < 16; ++i)
-        schedule[i] = (std::uint32_t(block[4 * i]) << 24) | (std::uint32_t(block[4 * i + 1]) << 16) |
-                      (std::uint32_t(block[4 * i + 2]) << 8) | std::uint32_t(block[4 * i + 3]);
-    for (int i = 16; i < 64; ++i) {
-        std::uint32_t early = schedule[i - 15];
-        std::uint32_t late = schedule[i - 2];
-        std::uint32_t s0 = rotate_right(early, 7) ^ rotate_right(early, 18) ^ (early >> 3);
-        std::uint32_t s1 = rotate_right(late, 17) ^ rotate_right(late, 19) ^ (late >> 10);
-        schedule[i] = schedule[i - 16] + s0 + schedule[i - 7] + s1;
-    }
+    check(EVP_MD_CTX_copy_ex(context_.get(), other.context_.get()), "EVP_MD_CTX_copy_ex");
+}
 
-    std::uint32_t a = state_[0], b = state_[1], c = state_[2], d = state_[3];
-    std::uint32_t e = state_[4], f = state_[5], g = state_[6], h = state_[7];
-    for (int i = 0; i < 64; ++i) {
-        std::uint32_t sum1 = rotate_right(e, 6) ^ rotate_right(e, 11) ^ rotate_right(e, 25);
-        std::uint32_t choose = (e & f) ^ (~e & g);
-        std::uint32_t first = h + sum1 + choose + round_constants[i] + schedule[i];
-        std::uint32_t sum0 = rotate_right(a, 2) ^ rotate_right(a, 13) ^ rotate_right(a, 22);
-        std::uint32_t majority = (a & b) ^ (a & c) ^ (b & c);
-        std::uint32_t second = sum0 + majority;
-        h = g;
-        g = f;
-        f = e;
-        e = d + first;
-        d = c;
-        c = b;
-        b = a;
-        a = first + second;
-    }
-    state_[0] += a;
-    state_[1] += b;
-    state_[2] += c;
-    state_[3] += d;
-    state_[4] += e;
-    state_[5] += f;
-    state_[6] += g;
-    state_[7] += h;
+Sha256& Sha256::operator=(const Sha256& other)
+{
+    if (this != &other)
+        check(EVP_MD_CTX_copy_ex(context_.get(), other.context_.get()), "EVP_MD_CTX_copy_ex");
+    return *this;
 }
 
 void Sha256::update(const void* data, std::size_t size)
 {
-    const auto* bytes = static_cast<const std::uint8_t*>(data);
-    length_ += size;
-
-    if (buffered_ > 0) {
-        std::size_t taken = std::min(size, buffer_.size() - buffered_);
-        std::memcpy(buffer_.data() + buffered_, bytes, taken);
-        buffered_ += taken;
-        bytes += taken;
-        size -= taken;
-        if (buffered_ < buffer_.size())
-            return;
-        compress(buffer_.data());
-        buffered_ = 0;
-    }
-
-    for (; size >= 64; bytes += 64, size -= 64)
-        compress(bytes);
-
-    std::memcpy(buffer_.data(), bytes, size);
-    buffered_ = size;
+    check(EVP_DigestUpdate(context_.get(), data, size), "EVP_DigestUpdate");
 }
 
 void Sha256::update(const std::string& text)
@@ -106,20 +68,12 @@ void Sha256::update(const std::string& text)
 
 std::array<std::uint8_t, 32> Sha256::digest() const
 {
-    Sha256 last = *this;
-    std::uint64_t bits = length_ * 8;
-
-    // padding: one bit, zeros to 56 bytes in the block, the length in bits
-    std::uint8_t padding[72] = {0x80};
-    std::size_t zeros = (buffered_ < 56) ? 56 - buffered_ : 120 - buffered_;
-    for (int i = 0; i < 8; ++i)
-        padding[zeros + i] = static_cast<std::uint8_t>(bits >> (56 - 8 * i));
-    last.update(padding, zeros + 8);
-
+    Sha256 last(*this);
     std::array<std::uint8_t, 32> result;
-    for (int i = 0; i < 8; ++i)
-        for (int j = 0; j < 4; ++j)
-            result[4 * i + j] = static_cast<std::uint8_t>(last.state_[i] >> (24 - 8 * j));
+    unsigned int size = 0;
+    check(EVP_DigestFinal_ex(last.context_.get(), result.data(), &size), "EVP_DigestFinal_ex");
+    if (size != result.size())
+        throw std::runtime_error("SHA-256: a digest of " + std::to_string(size) + " bytes");
     return result;
 }
 

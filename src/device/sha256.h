@@ -4,15 +4,20 @@
 #include <cstddef>
 #include <cstdint>
 #include <filesystem>
+#include <memory>
 #include <string>
+
+struct evp_md_ctx_st;
 
 namespace windowfit::device {
 
-// FIPS 180-4 SHA-256; a copy carries the state, so a shared prefix is
-// hashed once and finished several ways
+// SHA-256 of OpenSSL's libcrypto; a copy carries the state, so a shared
+// prefix is hashed once and finished several ways
 class Sha256 {
 public:
     Sha256();
+    Sha256(const Sha256& other);
+    Sha256& operator=(const Sha256& other);
 
     void update(const void* data, std::size_t size);
     void update(const std::string& text);
@@ -22,12 +27,10 @@ public:
     std::string hex_digest() const;
 
 private:
-    void compress(const std::uint8_t* block);
-
-    std::array<std::uint32_t, 8> state_;
-    std::array<std::uint8_t, 64> buffer_{};
-    std::size_t buffered_ = 0;
-    std::uint64_t length_ = 0;
+    struct Free {
+        void operator()(evp_md_ctx_st* context) const;
+    };
+    std::unique_ptr<evp_md_ctx_st, Free> context_;
 };
 
 std::string sha256_hex(const std::string& text);

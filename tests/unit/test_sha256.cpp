@@ -57,6 +57,18 @@ TEST(Sha256, DigestLeavesStateOpen)
     EXPECT_EQ(branch.hex_digest(), sha256_hex("abd"));
 }
 
+TEST(Sha256, AssignmentCarriesTheState)
+{
+    Sha256 prefix;
+    prefix.update("ab");
+    Sha256 hash;
+    hash.update("unrelated");
+    hash = prefix;
+    hash.update("c");
+    EXPECT_EQ(hash.hex_digest(), sha256_hex("abc"));
+    EXPECT_EQ(prefix.hex_digest(), sha256_hex("ab"));
+}
+
 std::string sha256sum(const std::filesystem::path& file)
 {
     std::string command = "sha256sum '" + file.string() + "' 2>&1";

@@ -11,7 +11,7 @@ cmake -S . -B build
 cmake --build build -j
 ```
 
-The build needs CMake, a C++17 compiler, Eigen 3.4, Boost 1.83 (Multiprecision, Program_options, JSON), GoogleTest and toml++. `.ci/run` installs them from Debian's packages, with Python 3, which two tests use to check the generated transient and inverter-chain decks against their generators and which writes the per-corner reports, and gnuplot, which draws their histograms. The compiler flags are portable (`-O2`), with no tuning for the build host.
+The build needs CMake, a C++17 compiler, Eigen 3.4, Boost 1.83 (Multiprecision, Program_options, JSON), GoogleTest, toml++ and OpenSSL's libcrypto, whose SHA-256 keys the device-table cache. `.ci/run` installs them from Debian's packages, with Python 3, which two tests use to check the generated transient and inverter-chain decks against their generators and which writes the per-corner reports, and gnuplot, which draws their histograms. The compiler flags are portable (`-O2`), with no tuning for the build host.
 
 ## Main job
 
