@@ -200,7 +200,9 @@ int command_bench(const std::vector<std::string>& arguments)
         return command_bench_chain(rest);
     if (which == "sample")
         return command_bench_sample(rest);
-    std::cerr << "windowfit bench: dc, mna, tran, recursion, chain or sample\n";
+    if (which == "path")
+        return command_bench_path(rest);
+    std::cerr << "windowfit bench: dc, mna, tran, recursion, chain, sample or path\n";
     return 2;
 }
 

@@ -13,5 +13,7 @@ int command_tran(const std::vector<std::string>& arguments);
 int command_bench_tran(const std::vector<std::string>& arguments);
 int command_bench_recursion(const std::vector<std::string>& arguments);
 int command_bench_chain(const std::vector<std::string>& arguments);
+int command_bench_path(const std::vector<std::string>& arguments);
+int command_extract(const std::vector<std::string>& arguments);
 
 }

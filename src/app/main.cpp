@@ -23,6 +23,13 @@ const char* usage = R"(usage: windowfit COMMAND [ARGUMENTS]
                             ngspice, time and worst error
   bench chain DIR --corner C
                             inverter chains of DIR/C against ngspice at corner C
+  bench path CONFIG --corner C
+                            every pin class's cut of a macro in windowfit and
+                            ngspice, and the cut against merged loads and one
+                            more level of fanout in ngspice
+  extract CONFIG [--corner C ...]
+                            pin classes of a macro and a setup and a hold
+                            path deck of each at its corners
   characterise CONFIG [--corner C ...]
                             the sample library of CONFIG at its corners
   pending check FILE        rows that may not stand on the pending list
@@ -55,6 +62,8 @@ int main(int argc, char** argv)
             return windowfit::app::command_pending(arguments);
         if (command == "tran")
             return windowfit::app::command_tran(arguments);
+        if (command == "extract")
+            return windowfit::app::command_extract(arguments);
         if (command == "characterise")
             return windowfit::app::command_characterise(arguments);
         if (command == "map")

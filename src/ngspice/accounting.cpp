@@ -8,13 +8,14 @@
 
 namespace windowfit::ngspice {
 
-double transient_seconds(const std::filesystem::path& log)
+namespace {
+
+double acct_seconds(const std::filesystem::path& log, const std::string& key)
 {
     std::ifstream in(log);
     if (!in)
         throw std::runtime_error("cannot read " + log.string());
 
-    const std::string key = "Transient analysis time";
     double seconds = -1;
     int line_number = 0;
     int found_line = 0;
@@ -40,6 +41,18 @@ double transient_seconds(const std::filesystem::path& log)
     if (!found_line)
         throw std::runtime_error(log.string() + ": no " + key + " line; the deck needs .options acct");
     return seconds;
+}
+
+}
+
+double transient_seconds(const std::filesystem::path& log)
+{
+    return acct_seconds(log, "Transient analysis time");
+}
+
+double analysis_seconds(const std::filesystem::path& log)
+{
+    return acct_seconds(log, "Total analysis time");
 }
 
 }

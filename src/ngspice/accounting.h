@@ -8,4 +8,8 @@ namespace windowfit::ngspice {
 // log without exactly one such line, or an unreadable value, is an error
 double transient_seconds(const std::filesystem::path& log);
 
+// "Total analysis time (seconds) = S", the operating point and the
+// transient together, read the same way
+double analysis_seconds(const std::filesystem::path& log);
+
 }

@@ -363,6 +363,7 @@ struct Scope {
     std::string prefix;
     std::map<std::string, int> ports;
     std::vector<std::string> open;
+    int instance = -1;
 };
 
 struct Build {
@@ -493,6 +494,7 @@ void add_transistor(const Card& card, const std::string& name, const std::vector
     element.model = static_cast<int>(circuit.transistors.size());
     circuit.transistors.push_back(std::move(transistor));
     circuit.add(element);
+    build.deck.element_instance.push_back(scope.instance);
 }
 
 void read_mosfet(const Card& card, const std::string& name, const Scope& scope, Build& build)
@@ -560,7 +562,8 @@ void read_instance(const Card& card, const std::string& name, const Scope& scope
             fail(file_label, line, what + ": subcircuit " + target + " instantiates itself");
     }
 
-    Scope inner{name + ".", {}, scope.open};
+    Instance instance{name, target, {}, scope.instance, card.where};
+    Scope inner{name + ".", {}, scope.open, static_cast<int>(build.deck.instances.size())};
     inner.open.push_back(target);
     for (size_t i = 0; i < nodes.size(); ++i) {
         const std::string& port = definition.ports[i];
@@ -571,7 +574,10 @@ void read_instance(const Card& card, const std::string& name, const Scope& scope
                                        " is ground inside it, but the card connects it to " + nodes[i]);
         }
         inner.ports[port] = node;
+        instance.port_nodes.push_back(node);
     }
+    build.deck.instances.push_back(std::move(instance));
+    build.deck.subcircuit_ports.emplace(target, definition.ports);
     for (const Card& body : definition.cards)
         add_card(body, inner, build);
 }
@@ -596,8 +602,10 @@ void add_card(const Card& card, const Scope& scope, Build& build)
         read_instance(card, name, scope, build);
     else if (local[0] == 'm')
         read_mosfet(card, name, scope, build);
-    else
+    else {
         build.deck.circuit.add(read_element(card, name, scope, build));
+        build.deck.element_instance.push_back(scope.instance);
+    }
 }
 
 // analysis cards
@@ -952,6 +960,42 @@ Deck read_spice_text(const std::string& text, const std::string& file_label)
         fail(file_label, 1, "the deck holds no element");
 
     resolve_nodes(deck, pending);
+    return deck;
+}
+
+Deck read_subcircuit(const std::string& path, const std::string& name, const std::string& ground_port)
+{
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream)
+        fail(path, 0, "cannot open netlist");
+    std::ostringstream text;
+    text << stream.rdbuf();
+    Netlist netlist = read_netlist(text.str(), path);
+
+    auto found = netlist.subcircuits.find(name);
+    if (found == netlist.subcircuits.end())
+        fail(path, 0, "no .subckt " + name);
+    const Subcircuit& definition = found->second;
+    bool grounded = false;
+    for (const std::string& port : definition.ports)
+        grounded = grounded || port == ground_port;
+    if (!grounded)
+        fail(definition.where.file, definition.where.line, "subcircuit " + name + " has no port " + ground_port);
+
+    Deck deck;
+    deck.file = path;
+    deck.circuit.title = name;
+    std::map<std::string, int> models;
+    Pending pending;
+    Build build{netlist, deck, models, pending, {}};
+    Scope top;
+    top.open.push_back(name);
+    for (const std::string& port : definition.ports)
+        top.ports[port] = port == ground_port ? 0 : deck.circuit.node(port);
+    for (const Card& card : definition.cards)
+        add_card(card, top, build);
+    if (deck.circuit.elements().empty())
+        fail(definition.where.file, definition.where.line, "subcircuit " + name + " holds no element");
     return deck;
 }
 

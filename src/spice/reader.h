@@ -2,6 +2,7 @@
 
 #include "mna/circuit.h"
 
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -67,9 +68,23 @@ struct Library {
     int line = 0;
 };
 
+// an expanded X card: its dotted name, the subcircuit it instantiates, the
+// node each port is bound to, and the instance it stands in (-1 at the top)
+struct Instance {
+    std::string name;
+    std::string subcircuit;
+    std::vector<int> port_nodes;
+    int parent = -1;
+    mna::SourceLocation where;
+};
+
 struct Deck {
     std::string file;
     mna::Circuit circuit;
+    std::vector<Instance> instances;
+    std::map<std::string, std::vector<std::string>> subcircuit_ports;
+    // the innermost instance of each element of the circuit, -1 at the top
+    std::vector<int> element_instance;
     std::optional<TranCard> tran;
     std::vector<InitialCondition> initial_conditions;
     std::vector<Measurement> measurements;
@@ -90,6 +105,12 @@ struct Deck {
 // pfet family, and an M card naming one, is a table transistor.
 Deck read_spice(const std::string& path);
 Deck read_spice_text(const std::string& text, const std::string& file_label);
+
+// one subcircuit of a netlist file expanded at the top level, its ports
+// named as the subcircuit names them and ground_port tied to node 0; ngspice
+// grounds a port named gnd inside every subcircuit, so the reader refuses a
+// gnd port that any other net reaches
+Deck read_subcircuit(const std::string& path, const std::string& name, const std::string& ground_port);
 
 // the circuit alone, for the dc commands
 mna::Circuit read_deck(const std::string& path);

@@ -59,3 +59,31 @@ TEST(LefArea, MissingFileNamesIt)
 }
 
 }
+
+TEST(LefPins, DirectionsInFileOrderLowerCased)
+{
+    auto pins = kit::lef_pins(lef_case("pins.lef"), "sample_ram");
+    ASSERT_EQ(pins.size(), 5u);
+    EXPECT_EQ(pins[0].name, "din0[0]");
+    EXPECT_EQ(pins[0].direction, "input");
+    EXPECT_EQ(pins[0].line, 6);
+    EXPECT_EQ(pins[2].name, "clk0");
+    EXPECT_EQ(pins[3].direction, "output");
+    EXPECT_EQ(pins[4].direction, "inout");
+
+    // another macro's pins stay its own
+    auto other = kit::lef_pins(lef_case("pins.lef"), "other_ram");
+    ASSERT_EQ(other.size(), 1u);
+    EXPECT_EQ(other[0].name, "addr");
+}
+
+TEST(LefPins, MissingMacroFileOrDirectionWordIsAnError)
+{
+    auto failure = input_failure([] { kit::lef_pins(lef_case("pins.lef"), "nokit_ram"); });
+    EXPECT_TRUE(contains(failure.message, "no MACRO nokit_ram"));
+    failure = input_failure([] { kit::lef_pins(lef_case("no_such.lef"), "sample_ram"); });
+    EXPECT_TRUE(contains(failure.message, "cannot open the LEF"));
+    failure = input_failure([] { kit::lef_pins(lef_case("bare_direction.lef"), "sample_ram"); });
+    EXPECT_EQ(failure.line, 5);
+    EXPECT_TRUE(contains(failure.message, "DIRECTION of pin din0[0] without a word"));
+}
