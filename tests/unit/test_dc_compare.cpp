@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -82,7 +84,8 @@ TEST(DcCompare, GarbledOrMissingRawFileFails)
 
 TEST(DcCompare, RawFileOfAnotherPlotOrWithTwinNamesFails)
 {
-    auto folder = std::filesystem::path(::testing::TempDir());
+    auto folder = std::filesystem::path(::testing::TempDir()) / ("windowfit_raw_" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
     std::ofstream(folder / "constants.raw") << "Title: t\nPlotname: constants\nFlags: complex\nNo. Variables: 1\n"
                                                "No. Points: 1\nVariables:\n\t0\tpi\tnotype\nValues:\n 0\t3.14\n";
     expect_error_at([&] { ngspice::read_ascii_raw(folder / "constants.raw"); }, "constants.raw:2: the plot is not");
@@ -120,7 +123,7 @@ TEST(NgspiceRun, CircuitWithAFindingIsNeverSent)
 {
     Circuit circuit = worked_example();
     add(circuit, ElementKind::current_source, "i2", "2", "float", 1);
-    auto folder = std::filesystem::path(::testing::TempDir()) / "windowfit_lint_refusal";
+    auto folder = std::filesystem::path(::testing::TempDir()) / ("windowfit_lint_refusal_" + std::to_string(getpid()));
     std::filesystem::remove_all(folder);
     EXPECT_THROW(ngspice::run_operating_point(circuit, folder), mna::TopologyError);
     EXPECT_FALSE(std::filesystem::exists(folder / "deck.sp"));
@@ -130,7 +133,7 @@ TEST(NgspiceRun, MissingSimulatorFails)
 {
     std::string saved = std::getenv("PATH") ? std::getenv("PATH") : "";
     setenv("PATH", "/nonexistent", 1);
-    auto folder = std::filesystem::path(::testing::TempDir()) / "windowfit_no_ngspice";
+    auto folder = std::filesystem::path(::testing::TempDir()) / ("windowfit_no_ngspice_" + std::to_string(getpid()));
     expect_error_at([&] { ngspice::run_operating_point(worked_example(), folder); }, "ngspice is not on PATH");
     setenv("PATH", saved.c_str(), 1);
 }

@@ -2,6 +2,8 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cstdio>
 #include <fstream>
 
@@ -72,7 +74,7 @@ TEST(PendingGuard, PartsNotBuiltAndLeftOutParts)
 
 std::string write_temporary(const std::string& text)
 {
-    std::string path = ::testing::TempDir() + "pending_test_list";
+    std::string path = ::testing::TempDir() + "pending_test_list_" + std::to_string(getpid());
     std::ofstream(path) << text;
     return path;
 }

@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -267,7 +269,9 @@ TEST(TableTransistor, MissingTableIsAnError)
 
 std::filesystem::path log_with(const std::string& text)
 {
-    auto path = std::filesystem::temp_directory_path() / ("windowfit_acct_" + std::to_string(std::hash<std::string>{}(text)) + ".log");
+    auto path = std::filesystem::temp_directory_path() /
+                ("windowfit_acct_" + std::to_string(getpid()) + "_" +
+                 std::to_string(std::hash<std::string>{}(text)) + ".log");
     std::ofstream(path) << text;
     return path;
 }

@@ -11,7 +11,7 @@ cmake -S . -B build
 cmake --build build -j
 ```
 
-The build needs CMake, a C++17 compiler, Eigen 3.4, Boost 1.83 (Multiprecision, Program_options, JSON), GoogleTest, toml++ and OpenSSL's libcrypto, whose SHA-256 keys the device-table cache. `.ci/run` installs them from Debian's packages, with Python 3, which two tests use to check the generated transient and inverter-chain decks against their generators and which writes the per-corner reports, and gnuplot, which draws their histograms. The compiler flags are portable (`-O2`), with no tuning for the build host.
+The build needs CMake, a C++17 compiler, Eigen 3.4, Boost 1.83 (Multiprecision, Program_options, JSON), GoogleTest, toml++ and OpenSSL's libcrypto, whose SHA-256 keys the device-table cache. `.ci/run` installs them from Debian's packages, with Python 3, which two tests use to check the generated transient and inverter-chain decks against their generators and which writes the per-corner reports, and gnuplot, which draws their histograms. The compiler flags are portable (`-O2`), with no tuning for the build host. Where ccache is installed, the build compiles through it.
 
 ## Main job
 
@@ -43,10 +43,10 @@ Each deck sent to ngspice passes the topology check first, and a deck that fails
 ## Tests
 
 ```sh
-cmake -S . -B build && cmake --build build -j && ctest --test-dir build --output-on-failure
+cmake -S . -B build && cmake --build build -j && ctest --test-dir build --output-on-failure -j "$(nproc)"
 ```
 
-The unit tests are GoogleTest suites in `tests/unit/`. Test decks written by the project are in `tests/cases/`, and deliberate test bugs are patches in `tests/faults/`.
+The unit tests are GoogleTest suites in `tests/unit/`. ctest runs the tests in parallel, so a test that writes files does so in a run folder of its own, under `build/test-runs/` for the command tests. Test decks written by the project are in `tests/cases/`, and deliberate test bugs are patches in `tests/faults/`.
 
 ## Sign-off
 
