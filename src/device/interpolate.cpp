@@ -251,6 +251,61 @@ int zero_index(const Axis& axis)
     return static_cast<int>(nearest);
 }
 
+bool on_reverse_half(const Table& table, int drain_index)
+{
+    return table.polarity * table.vds.at(drain_index) < -1e-9 * table.vds.step;
+}
+
+bool reaches_reverse_half(const Table& table, const Place& x)
+{
+    for (int i = x.first(); i <= x.last(); ++i)
+        if (on_reverse_half(table, x.interval - 1 + i))
+            return true;
+    return false;
+}
+
+// the drain charge at the nodes one reading touches, the source charge
+// standing on the reverse half, in a block of four nodes per axis that the
+// kernels read with every interval moved to 1; slab is the body index of a
+// body-tied reading, else -1
+std::array<float, 64> turned_drain_charge(const Table& table, int slab, const Place& z, const Place& y, const Place& x)
+{
+    const float* gate = table.values[gate_charge].data();
+    const float* drain = table.values[drain_charge].data();
+    const float* body = table.values[body_charge].data();
+    std::array<bool, 4> reverse{};
+    for (int i = x.first(); i <= x.last(); ++i)
+        reverse[static_cast<std::size_t>(i)] = on_reverse_half(table, x.interval - 1 + i);
+
+    std::array<float, 64> nodes{};
+    int first = slab >= 0 ? 0 : z.first();
+    int last = slab >= 0 ? 0 : z.last();
+    for (int k = first; k <= last; ++k) {
+        int body_index = slab >= 0 ? slab : z.interval - 1 + k;
+        for (int j = y.first(); j <= y.last(); ++j) {
+            std::size_t row = (static_cast<std::size_t>(body_index) * table.vgs.count + (y.interval - 1 + j)) *
+                                  table.vds.count +
+                              (x.interval - 1);
+            float* out = &nodes[static_cast<std::size_t>((k * 4 + j) * 4)];
+            for (int i = x.first(); i <= x.last(); ++i) {
+                std::size_t at = row + static_cast<std::size_t>(i);
+                double value = drain[at];
+                if (reverse[static_cast<std::size_t>(i)])
+                    value = -(static_cast<double>(gate[at]) + drain[at] + body[at]);
+                out[i] = static_cast<float>(value);
+            }
+        }
+    }
+    return nodes;
+}
+
+Place moved_to_block(const Place& place)
+{
+    Place moved = place;
+    moved.interval = 1;
+    return moved;
+}
+
 const char* const quantity_names[quantity_count] = {"drain_current", "gate_current", "body_current",
                                                     "gate_charge",   "drain_charge", "body_charge"};
 
@@ -323,7 +378,7 @@ void check_table(const Table& table)
 }
 
 Evaluation evaluate(const Table& table, double vgs, double vds, double vbs, bool body_tied, Quantity first,
-                    Quantity end)
+                    Quantity end, DrainCharge drain_charge_of)
 {
     check_table(table);
     check_coordinate(vgs, "vgs");
@@ -340,10 +395,18 @@ Evaluation evaluate(const Table& table, double vgs, double vds, double vbs, bool
     int row_length = table.vds.count;
     int column_length = table.vgs.count;
     int slab = body_tied ? zero_index(table.vbs) : -1;
+    bool turned = drain_charge_of == DrainCharge::of_terminal && first <= drain_charge && drain_charge < end &&
+                  reaches_reverse_half(table, x);
     if (slab >= 0) {
         std::ptrdiff_t offset = static_cast<std::ptrdiff_t>(slab) * column_length * row_length;
         for (int quantity = first; quantity < end; ++quantity) {
-            Dual<2> point = along_plane(y, x, table.values[quantity].data() + offset, row_length);
+            Dual<2> point;
+            if (turned && quantity == drain_charge) {
+                std::array<float, 64> nodes = turned_drain_charge(table, slab, Place{}, y, x);
+                point = along_plane(moved_to_block(y), moved_to_block(x), nodes.data(), 4);
+            } else {
+                point = along_plane(y, x, table.values[quantity].data() + offset, row_length);
+            }
             result.value[quantity] = point.value;
             result.gradient[quantity] = {point.derivative[1], point.derivative[0], 0};
         }
@@ -351,7 +414,13 @@ Evaluation evaluate(const Table& table, double vgs, double vds, double vbs, bool
         Place z = locate(table.vbs, vbs);
         result.outside = result.outside || z.outside;
         for (int quantity = first; quantity < end; ++quantity) {
-            Dual<3> point = along_block(z, y, x, table.values[quantity].data(), column_length, row_length);
+            Dual<3> point;
+            if (turned && quantity == drain_charge) {
+                std::array<float, 64> nodes = turned_drain_charge(table, -1, z, y, x);
+                point = along_block(moved_to_block(z), moved_to_block(y), moved_to_block(x), nodes.data(), 4, 4);
+            } else {
+                point = along_block(z, y, x, table.values[quantity].data(), column_length, row_length);
+            }
             result.value[quantity] = point.value;
             result.gradient[quantity] = {point.derivative[1], point.derivative[0],
                                          body_tied ? 0 : point.derivative[2]};

@@ -44,12 +44,20 @@ Hermite3 interpolate(const Axis& slowest, const Axis& middle, const Axis& fastes
 // throws std::invalid_argument naming the geometry and the axis or array
 void check_table(const Table& table);
 
+// whose drain charge a reading gives on the reverse half of the vds axis
+// (polarity * vds < 0). There the sweep has stored ngspice's qd, which is the
+// charge of the channel's drain and so that of the netlist source; of_terminal
+// reads the netlist drain's own charge, the stored -(qg + qd + qb), at every
+// node of that half, which keeps the interpolant smooth across vds = 0.
+enum class DrainCharge { as_swept, of_terminal };
+
 // every quantity of the bias table at (vgs, vds, vbs) with its gradient, and
 // the junction charges at vbd = vbs - vds and at vbs. With body_tied, vbs is
 // taken as zero: only the vbs = 0 slab is read when 0 is a grid point of
 // vbs, and the vbs gradient is left at zero. Only the quantities from first
 // up to end are read; the others stay zero.
 Evaluation evaluate(const Table& table, double vgs, double vds, double vbs, bool body_tied = false,
-                    Quantity first = drain_current, Quantity end = quantity_count);
+                    Quantity first = drain_current, Quantity end = quantity_count,
+                    DrainCharge drain_charge_of = DrainCharge::as_swept);
 
 }

@@ -250,14 +250,15 @@ Transient::Terminals Transient::terminals(int transistor, const std::vector<doub
     device::Evaluation charges;
     Frame charge_frame = frame;
     if (tied) {
-        currents = device::evaluate(table, frame.vgs, frame.vds, frame.vbs, true);
+        currents = device::evaluate(table, frame.vgs, frame.vds, frame.vbs, true, device::drain_current,
+                                    device::quantity_count, device::DrainCharge::of_terminal);
         charges = currents;
     } else {
         currents = device::evaluate(table, frame.vgs, frame.vds, frame.vbs, false, device::drain_current,
                                     device::gate_charge);
         charge_frame = frame_of(Reference::source, table.polarity, out.bias[0], out.bias[1], out.bias[2]);
         charges = device::evaluate(table, charge_frame.vgs, charge_frame.vds, charge_frame.vbs, false,
-                                   device::gate_charge, device::quantity_count);
+                                   device::gate_charge, device::quantity_count, device::DrainCharge::of_terminal);
     }
 
     // terminals in element order: drain, gate, source, body

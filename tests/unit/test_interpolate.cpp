@@ -767,6 +767,164 @@ TEST(InterpolateEvaluate, JunctionChargeAndCapacitance)
     EXPECT_GT(node.drain_junction_capacitance, 0);
 }
 
+// drain charge of the netlist drain on the reverse half
+
+std::size_t bias_index(const Table& table, int body, int gate, int drain)
+{
+    return (static_cast<std::size_t>(body) * table.vgs.count + gate) * table.vds.count + drain;
+}
+
+double stored_source_charge(const Table& table, std::size_t at)
+{
+    return -(static_cast<double>(table.values[gate_charge][at]) + table.values[drain_charge][at] +
+             table.values[body_charge][at]);
+}
+
+// the stored drain charge with the source charge at every node where
+// polarity * vds is below zero
+std::vector<float> turned_array(const Table& table)
+{
+    std::vector<float> values = table.values[drain_charge];
+    for (int body = 0; body < table.vbs.count; ++body)
+        for (int gate = 0; gate < table.vgs.count; ++gate)
+            for (int drain = 0; drain < table.vds.count; ++drain) {
+                if (table.polarity * table.vds.at(drain) >= -1e-9)
+                    continue;
+                std::size_t at = bias_index(table, body, gate, drain);
+                values[at] = static_cast<float>(stored_source_charge(table, at));
+            }
+    return values;
+}
+
+// the first node past zero on the reverse side reads the source charge, zero
+// itself and the first node on the normal side the stored drain charge
+TEST(InterpolateEvaluate, TerminalDrainChargeAtTheNodesEitherSideOfZero)
+{
+    const int zero = 10;
+    const int gate = 7;
+    const int zero_body = 18;
+    for (int polarity : {1, -1}) {
+        Table table = random_table(Axis{-1.8, 0.1, 24}, Axis{-2.3, 0.05, 20}, Axis{-0.5, 0.05, 21}, 73);
+        table.polarity = polarity;
+        ASSERT_NEAR(table.vds.at(zero), 0, 1e-12);
+        ASSERT_NEAR(table.vbs.at(zero_body), 0, 1e-12);
+
+        for (bool tied : {false, true}) {
+            int body = tied ? zero_body : 5;
+            auto read = [&](int drain, DrainCharge of) {
+                return evaluate(table, table.vgs.at(gate), table.vds.at(drain), table.vbs.at(body), tied,
+                                drain_current, quantity_count, of)
+                    .value[drain_charge];
+            };
+            std::string where = "polarity " + std::to_string(polarity) + (tied ? ", body tied" : "");
+
+            std::size_t reverse = bias_index(table, body, gate, zero - polarity);
+            EXPECT_NEAR(read(zero - polarity, DrainCharge::of_terminal), stored_source_charge(table, reverse), 1e-6)
+                << where;
+            EXPECT_NEAR(read(zero - polarity, DrainCharge::as_swept), table.values[drain_charge][reverse], 1e-12)
+                << where;
+            EXPECT_GT(std::abs(stored_source_charge(table, reverse) - table.values[drain_charge][reverse]), 1e-3)
+                << where;
+            for (int drain : {zero, zero + polarity}) {
+                double stored = table.values[drain_charge][bias_index(table, body, gate, drain)];
+                EXPECT_NEAR(read(drain, DrainCharge::of_terminal), stored, 1e-12) << where << ", node " << drain;
+                EXPECT_NEAR(read(drain, DrainCharge::as_swept), stored, 1e-12) << where << ", node " << drain;
+            }
+        }
+    }
+}
+
+void expect_terminal_drain_charge(const Table& table, unsigned seed)
+{
+    std::vector<float> turned = turned_array(table);
+    std::size_t plane = static_cast<std::size_t>(table.vgs.count) * table.vds.count;
+    int zero_body = static_cast<int>(std::lround(-table.vbs.start / table.vbs.step));
+    std::vector<float> turned_slab(turned.begin() + zero_body * plane, turned.begin() + (zero_body + 1) * plane);
+
+    std::mt19937 engine(seed);
+    std::uniform_real_distribution<double> gate(table.vgs.start - 0.1, table.vgs.end() + 0.1);
+    std::uniform_real_distribution<double> body(table.vbs.start - 0.1, table.vbs.end() + 0.1);
+    std::uniform_real_distribution<double> near_zero(-0.16, 0.16);
+    std::uniform_real_distribution<double> anywhere(table.vds.start - 0.1, table.vds.end() + 0.1);
+    int turned_reads = 0;
+    for (int sample = 0; sample < 80; ++sample) {
+        double vgs = gate(engine);
+        double vds = sample % 2 == 0 ? near_zero(engine) : anywhere(engine);
+        double vbs = body(engine);
+        std::string where = "polarity " + std::to_string(table.polarity) + " sample " + std::to_string(sample);
+
+        Evaluation swept = evaluate(table, vgs, vds, vbs);
+        Evaluation terminal =
+            evaluate(table, vgs, vds, vbs, false, drain_current, quantity_count, DrainCharge::of_terminal);
+        Hermite3 expected = interpolate(table.vbs, table.vgs, table.vds, turned, vbs, vgs, vds);
+        EXPECT_NEAR(terminal.value[drain_charge], expected.value, 1e-12) << where;
+        EXPECT_NEAR(terminal.gradient[drain_charge][0], expected.gradient[1], 1e-10) << where;
+        EXPECT_NEAR(terminal.gradient[drain_charge][1], expected.gradient[2], 1e-10) << where;
+        EXPECT_NEAR(terminal.gradient[drain_charge][2], expected.gradient[0], 1e-10) << where;
+        turned_reads += terminal.value[drain_charge] != swept.value[drain_charge];
+
+        Evaluation tied =
+            evaluate(table, vgs, vds, vbs, true, drain_current, quantity_count, DrainCharge::of_terminal);
+        Hermite2 expected_tied = interpolate(table.vgs, table.vds, turned_slab, vgs, vds);
+        EXPECT_NEAR(tied.value[drain_charge], expected_tied.value, 1e-12) << where << " body tied";
+        EXPECT_NEAR(tied.gradient[drain_charge][0], expected_tied.gradient[0], 1e-10) << where << " body tied";
+        EXPECT_NEAR(tied.gradient[drain_charge][1], expected_tied.gradient[1], 1e-10) << where << " body tied";
+        EXPECT_EQ(tied.gradient[drain_charge][2], 0) << where << " body tied";
+
+        // every other quantity, the junctions and the outside flag as swept
+        for (int quantity = 0; quantity < quantity_count; ++quantity) {
+            if (quantity == drain_charge)
+                continue;
+            EXPECT_EQ(terminal.value[quantity], swept.value[quantity]) << where << " quantity " << quantity;
+            EXPECT_EQ(terminal.gradient[quantity], swept.gradient[quantity]) << where << " quantity " << quantity;
+        }
+        EXPECT_EQ(terminal.drain_junction_charge, swept.drain_junction_charge) << where;
+        EXPECT_EQ(terminal.source_junction_charge, swept.source_junction_charge) << where;
+        EXPECT_EQ(terminal.outside, swept.outside) << where;
+
+        // a reading of the charges alone turns the same way
+        Evaluation charges =
+            evaluate(table, vgs, vds, vbs, false, gate_charge, quantity_count, DrainCharge::of_terminal);
+        EXPECT_EQ(charges.value[drain_charge], terminal.value[drain_charge]) << where;
+    }
+    EXPECT_GE(turned_reads, 20) << "polarity " << table.polarity;
+}
+
+TEST(InterpolateEvaluate, TerminalDrainChargeInterpolatesTheTurnedNodes)
+{
+    for (int polarity : {1, -1}) {
+        Table table = random_table(Axis{-1.8, 0.1, 24}, Axis{-2.3, 0.05, 20}, Axis{-0.5, 0.05, 21}, 79);
+        table.polarity = polarity;
+        expect_terminal_drain_charge(table, 83);
+    }
+}
+
+TEST(InterpolateEvaluate, TerminalDrainChargeWithZeroBetweenGridPoints)
+{
+    for (int polarity : {1, -1}) {
+        Table table = random_table(Axis{-1.8, 0.1, 24}, Axis{-2.3, 0.05, 20}, Axis{-0.52, 0.05, 21}, 89);
+        table.polarity = polarity;
+        expect_terminal_drain_charge(table, 97);
+    }
+}
+
+// a reading whose nodes all lie on the normal side is the swept one, and one
+// interval further in a node of the reverse side joins it
+TEST(InterpolateEvaluate, TerminalDrainChargeReachesOneIntervalPastZero)
+{
+    Table table = random_table(Axis{-1.8, 0.1, 24}, Axis{-2.3, 0.05, 20}, Axis{-0.5, 0.05, 21}, 101);
+    auto reads = [&](double vds) {
+        Evaluation swept = evaluate(table, -1.01, vds, -0.42);
+        Evaluation terminal =
+            evaluate(table, -1.01, vds, -0.42, false, drain_current, quantity_count, DrainCharge::of_terminal);
+        return std::pair{swept.value[drain_charge], terminal.value[drain_charge]};
+    };
+    auto [swept_beyond, terminal_beyond] = reads(0.07);
+    EXPECT_EQ(terminal_beyond, swept_beyond);
+    auto [swept_next, terminal_next] = reads(0.03);
+    EXPECT_NE(terminal_next, swept_next);
+}
+
 // errors
 
 TEST(InterpolateErrors, OnePointAxis)

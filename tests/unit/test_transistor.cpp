@@ -111,7 +111,9 @@ TEST(TableTransistor, LinearGateChargeIsACapacitor)
     }
 }
 
-// a drain current of G vds is a resistor, and the drain charge C vds a capacitor
+// a drain current of G vds is a resistor, and a drain charge of C vds a
+// capacitor; the table holds C |vds| because below vds = 0 it keeps the
+// charge of the channel's drain, which is then the source's -C vds
 TEST(TableTransistor, LinearDrainCurrentIsAResistor)
 {
     Deck with_elements = windowfit::spice::read_spice_text(R"(rc divider
@@ -132,11 +134,37 @@ r1 in d 2k
                                                         "divider");
     add_transistor(with_table, "d", "0", "0", "0");
     Table table = sampled({[](double, double vds, double) { return vds / 1000.0; }, zero(), zero(), zero(),
-                           [](double, double vds, double) { return 5e-15 * vds; }, zero()});
+                           [](double, double vds, double) { return 5e-15 * std::abs(vds); }, zero()});
 
     Result expected = run_transient(with_elements, Settings{});
     Result got = run_transient(with_table, Settings{}, DeviceTables{&table});
     EXPECT_LT(worst_gap(expected, got, with_table.circuit.find_node("d")), 1e-6);
+}
+
+// the same capacitor across a channel driven through vds = 0 both ways, with
+// the body on the source, on the drain and on a node of its own, as the
+// three ways a table is read
+TEST(TableTransistor, DrainChargeBelowZeroIsTheSourceCharge)
+{
+    const char* stimulus = "vin in 0 pwl(0 0 10p 0 30p 0.8 150p 0.8 170p -0.8 400p -0.8)\nr1 in d 2k\n";
+    Deck with_elements = windowfit::spice::read_spice_text(
+        std::string("rc divider\n") + stimulus + "r2 d 0 1k\nc1 d 0 5f\n.tran 1p 400p\n.end\n", "both ways");
+    Table table = sampled({[](double, double vds, double) { return vds / 1000.0; }, zero(), zero(), zero(),
+                           [](double, double vds, double) { return 5e-15 * std::abs(vds); }, zero()});
+
+    for (const char* body : {"0", "d", "b"}) {
+        Deck with_table = windowfit::spice::read_spice_text(
+            std::string("rc divider\n") + stimulus + "vb b 0 0\n.tran 1p 400p\n.end\n", "both ways");
+        add_transistor(with_table, "d", "0", "0", body);
+        for (auto method : {Integration::backward_euler, Integration::trapezoidal}) {
+            Settings settings;
+            settings.method = method;
+            Result expected = run_transient(with_elements, settings);
+            Result got = run_transient(with_table, settings, DeviceTables{&table});
+            EXPECT_LT(worst_gap(expected, got, with_table.circuit.find_node("d")), 1e-6) << "body on " << body;
+            EXPECT_LT(got.node_voltage(with_table.circuit.find_node("d")).back(), -0.26) << "body on " << body;
+        }
+    }
 }
 
 // the body current follows vbs
