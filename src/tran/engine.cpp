@@ -508,6 +508,14 @@ Transient::Newton Transient::iterate(std::vector<double> guess, double time, dou
     const size_t size = static_cast<size_t>(circuit_.unknown_count());
     Newton newton;
 
+    // a node held by .ic is judged by its voltage alone: the hold's 1e10 S
+    // turns round-off of 1e-17 V into 1e-7 A, which no residual tolerance of
+    // the node's other terms would pass, and the hold supplies whatever the
+    // node's devices draw
+    std::vector<bool> held_row(size, false);
+    for (const auto& condition : held)
+        held_row[static_cast<size_t>(condition.node - 1)] = true;
+
     for (int iteration = 1; iteration <= limit; ++iteration) {
         mna::MnaSystem<double> system = assemble(guess, time, step, method, operating_point, held);
 
@@ -546,7 +554,9 @@ Transient::Newton Transient::iterate(std::vector<double> guess, double time, dou
             double change_tolerance = settings_.reltol * std::max(std::abs(next[unknown]), std::abs(guess[unknown])) +
                                       (node ? settings_.vntol : settings_.abstol);
             double residual_tolerance = settings_.reltol * scale[unknown] + (node ? settings_.abstol : settings_.vntol);
-            double miss = std::max(std::abs(change) / change_tolerance, std::abs(residual[unknown]) / residual_tolerance);
+            double miss = std::abs(change) / change_tolerance;
+            if (!held_row[unknown])
+                miss = std::max(miss, std::abs(residual[unknown]) / residual_tolerance);
             if (miss > 1)
                 converged = false;
             if (miss > worst) {

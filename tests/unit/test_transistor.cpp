@@ -310,6 +310,16 @@ TEST(NgspiceAccounting, TransientTimeFromTheLog)
     EXPECT_DOUBLE_EQ(windowfit::ngspice::transient_seconds(path), 0.358086);
 }
 
+TEST(NgspiceAccounting, AnalysisTimeFromTheLog)
+{
+    auto path = log_with("Total analysis time (seconds) = 0.5\nTransient analysis time = 0.358086 \n");
+    EXPECT_DOUBLE_EQ(windowfit::ngspice::analysis_seconds(path), 0.5);
+    EXPECT_THROW(windowfit::ngspice::analysis_seconds(log_with("Transient analysis time = 0.3\n")), std::runtime_error);
+    EXPECT_THROW(windowfit::ngspice::analysis_seconds(log_with("Total analysis time (seconds) = 1\n"
+                                                               "Total analysis time (seconds) = 2\n")),
+                 std::runtime_error);
+}
+
 TEST(NgspiceAccounting, MissingGarbledOrRepeatedTimeFails)
 {
     auto message = [](const std::string& text) {
