@@ -189,14 +189,12 @@ int command_bench_path(const std::vector<std::string>& arguments)
         extract::extract_corner(*macro, run.pdk, run.corner, runs / "decks", runs, template_file);
     std::cout << "# device tables: " << paths.tables.loaded << " from the cache, " << paths.tables.swept << " swept\n";
 
-    // every class's setup deck in windowfit and in ngspice
+    // every class's setup and hold deck in windowfit and in ngspice
     std::vector<measure::CrossingError> everything;
     std::map<std::string, std::map<std::string, double>> reference_of;
     double windowfit_seconds = 0, ngspice_seconds = 0;
     long outside = 0;
     for (const auto& written : paths.decks) {
-        if (written.role != "setup")
-            continue;
         spice::Deck deck = spice::read_spice(written.file.string());
         auto started = std::chrono::steady_clock::now();
         tran::Result result = tran::run_transient(deck, tran::settings_for(deck), tables_of(deck.circuit, paths.tables));
@@ -204,21 +202,23 @@ int command_bench_path(const std::vector<std::string>& arguments)
         auto measured = tran::measure(deck, result);
         outside += result.statistics.outside_points;
 
-        fs::path folder = runs / "ngspice" / written.class_name;
+        std::string stem = written.class_name + "_" + written.role;
+        fs::path folder = runs / "ngspice" / stem;
         auto reference = ngspice::run_measurements(deck, ngspice::insert_before_end(read_text(written.file), reference_lines),
                                                    folder);
         double reference_seconds = ngspice::analysis_seconds(folder / "ngspice.log");
-        reference_of[written.class_name] = reference;
+        if (written.role == "setup")
+            reference_of[written.class_name] = reference;
         windowfit_seconds += own_seconds;
         ngspice_seconds += reference_seconds;
 
         auto errors = measure::compare_crossings(measured, reference, written.file.string());
         const auto& worst = measure::worst_crossing(errors);
-        std::cout << "# " << written.class_name << ": " << deck.circuit.transistors.size() << " transistors, "
+        std::cout << "# " << stem << ": " << deck.circuit.transistors.size() << " transistors, "
                   << result.statistics.accepted << " points; worst " << worst.name << " windowfit "
                   << picoseconds(worst.windowfit) << " ps, ngspice " << picoseconds(worst.ngspice) << " ps; "
                   << figure(own_seconds, 3) << " s against " << figure(reference_seconds, 3) << " s\n";
-        std::cout << written.class_name << "_worst_share = " << figure(worst.gate_share, 4) << "\n";
+        std::cout << stem << "_worst_share = " << figure(worst.gate_share, 4) << "\n";
         everything.insert(everything.end(), errors.begin(), errors.end());
     }
     double worst_target = 0;
@@ -236,11 +236,18 @@ int command_bench_path(const std::vector<std::string>& arguments)
 
     // the cut against a second simulation in ngspice: every load at
     // transistor level, and one more level of fanout kept
+    int second_cut_transistors = 0;
     auto second_run = [&](const std::string& class_name, const extract::CutOptions& options, const std::string& label) {
         const extract::PinClass& pin_class = class_named(*macro, class_name);
         const auto& background = background_of(paths, pin_class.representative().clock.pin);
+        extract::Cut cut;
         std::string text = extract::class_deck(*macro, pin_class, run.corner, paths, background.setup_pattern(),
-                                               "setup", template_file, options);
+                                               "setup", template_file, options, &cut);
+        for (const auto& written : paths.decks)
+            if (written.class_name == class_name && written.role == "setup")
+                std::cout << "# " << class_name << ": " << label << " cut of " << cut.transistors
+                          << " transistors against " << written.cut.transistors << "\n";
+        second_cut_transistors = cut.transistors;
         fs::path file = runs / (class_name + "." + label + ".sp");
         std::ofstream(file, std::ios::binary) << text;
         spice::Deck deck = spice::read_spice(file.string());
@@ -258,13 +265,20 @@ int command_bench_path(const std::vector<std::string>& arguments)
         merge_difference = std::max(merge_difference, second_run(class_name, unmerged, "unmerged"));
     }
     std::cout << "merge_difference_ps = " << picoseconds(merge_difference) << "\n";
+    // a deeper cut that adds no cell checks nothing, so the bench counts the
+    // classes whose deeper cut holds more transistors than their deck's
     double depth_difference = 0;
+    int deeper_classes = 0;
     for (const auto& class_name : config.depth_checks) {
         extract::CutOptions deeper;
         deeper.depth = 2;
         depth_difference = std::max(depth_difference, second_run(class_name, deeper, "deeper"));
+        for (const auto& written : paths.decks)
+            if (written.class_name == class_name && written.role == "setup" && second_cut_transistors > written.cut.transistors)
+                ++deeper_classes;
     }
     std::cout << "depth_difference_ps = " << picoseconds(depth_difference) << "\n";
+    std::cout << "depth_classes_with_more_cells = " << deeper_classes << "\n";
     return 0;
 }
 

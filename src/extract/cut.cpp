@@ -99,13 +99,25 @@ Cut cut_path(const Graph& graph, const CapturePath& path, const CaptureCell& cap
     };
     std::map<int, bool> held_level;
     std::vector<std::string> unknown;
-    std::map<int, double> load_of_cell;
+
+    // the gates outside the cut on a node, every one of them, whether or not
+    // a kept cell is on the node as well
+    auto outside_load = [&](int node) {
+        LoadCapacitance load{node, 0, 0};
+        for (int transistor : graph.gates_on(node))
+            if (!kept.has(graph.cell_of(transistor))) {
+                load.farads += capacitance(graph.circuit().transistors[static_cast<size_t>(
+                    elements[static_cast<size_t>(transistor)].model)]);
+                ++load.gates;
+            }
+        return load;
+    };
+
     auto describe = [&](int cell) {
         std::ostringstream key;
         key << graph.subcircuit_of(cell) << " " << graph.devices_of(cell);
         const Cell& kept_cell = graph.cell(cell);
         const auto& nodes = graph.instance_of(cell).port_nodes;
-        double load = 0;
         for (size_t port = 0; port < nodes.size(); ++port) {
             int node = nodes[port];
             key << " | ";
@@ -120,22 +132,11 @@ Cut cut_path(const Graph& graph, const CapturePath& path, const CaptureCell& cap
                     key << "held " << (value == Level::high ? 1 : 0);
                 }
             } else if (kept_cell.roles[port] == PortRole::output && !used_elsewhere(node, cell)) {
-                // a flip-flop other than the path's holds its state through
-                // the edge, so its output carries no load
-                double farads = 0;
-                if (!is_flop(cell)) {
-                    for (int transistor : graph.gates_on(node))
-                        if (!kept.has(graph.cell_of(transistor)))
-                            farads += capacitance(graph.circuit().transistors[static_cast<size_t>(
-                                elements[static_cast<size_t>(transistor)].model)]);
-                }
-                load += farads;
-                key << "output " << farads;
+                key << "output " << (is_flop(cell) ? 0.0 : outside_load(node).farads);
             } else if (kept_cell.roles[port] != PortRole::unused) {
                 key << "node " << node;
             }
         }
-        load_of_cell[cell] = load;
         return key.str();
     };
 
@@ -169,7 +170,7 @@ Cut cut_path(const Graph& graph, const CapturePath& path, const CaptureCell& cap
     }
 
     // sources and loads of the cells that stand in the cut
-    std::set<int> held_nodes;
+    std::set<int> held_nodes, loaded;
     for (int cell : cut.cells) {
         int count = cut.multiplier.count(cell) ? cut.multiplier.at(cell) : 1;
         const Cell& kept_cell = graph.cell(cell);
@@ -179,22 +180,18 @@ Cut cut_path(const Graph& graph, const CapturePath& path, const CaptureCell& cap
             if (kept_cell.roles[port] == PortRole::input && held_level.count(node) && held_nodes.insert(node).second)
                 cut.held.push_back({node, held_level.at(node)});
         }
-        double farads = load_of_cell.at(cell) * count;
-        if (farads > 0) {
+        // a flip-flop other than the path's holds its state through the edge,
+        // so its output carries no load
+        if (!is_flop(cell))
             for (int node : output_nodes(graph, cell)) {
-                if (used_elsewhere(node, cell))
+                if (!loaded.insert(node).second)
                     continue;
-                LoadCapacitance load{node, 0, 0};
-                for (int transistor : graph.gates_on(node))
-                    if (!kept.has(graph.cell_of(transistor))) {
-                        load.farads += count * capacitance(graph.circuit().transistors[static_cast<size_t>(
-                                                    elements[static_cast<size_t>(transistor)].model)]);
-                        ++load.gates;
-                    }
+                LoadCapacitance load = outside_load(node);
+                load.farads *= count;
+                load.gates *= count;
                 if (load.farads > 0)
                     cut.loads.push_back(load);
             }
-        }
         if (is_flop(cell))
             cut.flip_flops.push_back(cell);
         for (int node : output_nodes(graph, cell))

@@ -7,6 +7,7 @@
 #include "liberty/header.h"
 #include "tran/measure.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <fstream>
@@ -65,6 +66,19 @@ std::unique_ptr<LoadedMacro> load_macro(const config::Macro& config)
     return macro;
 }
 
+void check_window(const std::map<std::string, double>& measured, double half_period, const std::string& label)
+{
+    for (const std::string name : {"output_rise", "output_fall"}) {
+        auto found = measured.find(name);
+        if (found == measured.end())
+            throw ExtractionError(label + ": no " + name + " was measured");
+        if (!(found->second <= 0.8 * half_period))
+            throw ExtractionError(label + ": " + name + " takes " + std::to_string(found->second * 1e9) +
+                                  " ns of a half period of " + std::to_string(half_period * 1e9) +
+                                  " ns, so [stimulus] period must grow");
+    }
+}
+
 std::vector<mna::Transistor> path_geometries(const LoadedMacro& macro)
 {
     std::map<std::string, mna::Transistor> geometries;
@@ -78,8 +92,9 @@ std::vector<mna::Transistor> path_geometries(const LoadedMacro& macro)
     for (bool pattern : {false, true}) {
         auto levels = background_levels(graph, macro.config.capture, clock_pin_nodes(macro), pattern);
         for (const auto& pin_class : macro.classes) {
+            const auto& deeper = macro.config.depth_checks;
             CutOptions options;
-            options.depth = &pin_class == &macro.classes.front() ? 2 : 1;
+            options.depth = std::find(deeper.begin(), deeper.end(), pin_class.name) != deeper.end() ? 2 : 1;
             Cut cut = cut_path(graph, pin_class.representative(), macro.config.capture, levels, record, options);
             for (int cell : cut.cells)
                 for (int transistor : graph.cell(cell).transistors)
@@ -179,10 +194,18 @@ CornerPaths extract_corner(const LoadedMacro& macro, const kit::Pdk& pdk, const 
             for (const auto& transistor : deck.circuit.transistors)
                 devices.push_back(&paths.tables.tables.at(transistor.geometry()));
             tran::Result result = tran::run_transient(deck, tran::settings_for(deck), devices);
-            double crossing = -1;
-            for (const auto& value : tran::measure(deck, result))
-                if (value.name == "clock_net_rise")
-                    crossing = value.value;
+            std::map<std::string, double> measured;
+            try {
+                for (const auto& value : tran::measure(deck, result))
+                    measured[value.name] = value.value;
+            } catch (const tran::MeasurementError& error) {
+                throw ExtractionError(deck_file.string() + ": " + error.what() + "; the stimulus period of " +
+                                      std::to_string(macro.config.period) + " (header time units) leaves the clock " +
+                                      "too little time at " + corner.name + ", so [stimulus] period must grow");
+            }
+
+            check_window(measured, path_stimulus(macro).period / 2, deck_file.string() + " at " + corner.name);
+            double crossing = measured.count("clock_net_rise") ? measured.at("clock_net_rise") : -1;
             if (crossing < 0)
                 throw std::runtime_error(deck_file.string() + ": no clock_net_rise");
             (pattern ? background.crossing_high : background.crossing_low) = crossing;

@@ -11,6 +11,7 @@
 #include "spice/reader.h"
 
 #include <filesystem>
+#include <map>
 #include <memory>
 #include <string>
 #include <vector>
@@ -59,7 +60,11 @@ struct CornerPaths {
     double seconds = 0;
 };
 
-// the geometries of every cut of the macro, and of the first class's cut one
+// clock pin to Q on either edge within 0.8 of the half period, so that each
+// capture settles before the next clock edge and the run's end
+void check_window(const std::map<std::string, double>& measured, double half_period, const std::string& label);
+
+// the geometries of every cut of the macro, and of the depth checks' cuts one
 // level deeper, with the gates their loads stand for
 std::vector<mna::Transistor> path_geometries(const LoadedMacro& macro);
 

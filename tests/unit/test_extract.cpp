@@ -279,6 +279,23 @@ TEST(Cut, UnmergedCutKeepsEveryLoad)
     EXPECT_TRUE(cut.multiplier.empty());
 }
 
+TEST(Cut, OutputThatAlsoGatesAKeptCellCarriesItsOutsideLoad)
+{
+    Macro macro = read_macro("shared_load.sp");
+    std::vector<int> clock_pins{macro.deck.circuit.find_node("clk")};
+    auto levels = background_levels(*macro.graph, capture, clock_pins, false);
+    Cut cut = cut_path(*macro.graph, capture_path(*macro.graph, "a", capture, clocks), capture, levels,
+                       unit_capacitance);
+    bool found = false;
+    for (const auto& load : cut.loads)
+        if (macro.deck.circuit.node_name(load.node) == "la") {
+            found = true;
+            EXPECT_EQ(load.gates, 2);
+            EXPECT_DOUBLE_EQ(load.farads, 2e-15);
+        }
+    EXPECT_TRUE(found) << "no load on la";
+}
+
 TEST(Cut, OutputsCarryTheGateCapacitanceOfWhatTheyDrive)
 {
     Macro macro = read_macro("loads.sp");
@@ -426,4 +443,20 @@ TEST(KitMacros, TwoKilobyteMacroGivesNineteenClasses)
                                         "addr1_7", "addr1_8", "csb0", "csb1", "web0", "wmask0"}));
     EXPECT_EQ(flip_flops_on(*macro->graph, macro->classes.front().representative().clock_node,
                             macro->config.capture), 47);
+}
+
+TEST(PathWindow, CaptureMustSettleInsideFourFifthsOfTheHalfPeriod)
+{
+    const double half = 1.25e-9;
+    EXPECT_NO_THROW(check_window({{"output_rise", 0.99e-9}, {"output_fall", 1.0e-9}}, half, "deck"));
+    for (auto late : {std::map<std::string, double>{{"output_rise", 1.001e-9}, {"output_fall", 0.5e-9}},
+                      std::map<std::string, double>{{"output_rise", 0.5e-9}, {"output_fall", 1.001e-9}}}) {
+        try {
+            check_window(late, half, "deck");
+            FAIL() << "no error";
+        } catch (const ExtractionError& error) {
+            EXPECT_TRUE(contains(error.what(), "so [stimulus] period must grow"));
+        }
+    }
+    EXPECT_THROW(check_window({{"output_rise", 0.5e-9}}, half, "deck"), ExtractionError);
 }
