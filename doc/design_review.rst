@@ -22,9 +22,11 @@ specification, the plan and that refinement, and backed each finding with
 short ngspice-45 runs that are not committed. The seventh holds a second
 review of the same sections as built, and the eighth a review of the sample
 library's refinement of the plan's sections Sample library, Measurements and
-Output, each by a reviewer with the same reading.
+Output, each by a reviewer with the same reading. The ninth holds the fourth
+round of that document (sections R18 to R22), on extraction, the constraint
+bench and the surrogate's cost.
 
-The figures of rows R1 to R17 are quoted from that document and were not
+The figures of rows R1 to R22 are quoted from that document and were not
 measured again for this table, except where a row names the run that
 measured them. The figures of rows D1 to D10 were read from
 the kit's Liberty files or measured by short OpenSTA and ngspice probes
@@ -772,3 +774,75 @@ the kit's normalized driver waveform at all four corners; dfxtp_1 started by
 seven loads; charge over swing does not depend on the edge's slew; OpenSTA
 and Yosys read tables of their own sizes against any template; and the
 mapping with the filler cell maps the design with no filler in it.
+
+Fourth round of the plan's review
+---------------------------------
+
+The fourth round of "Design review of the windowfit plan" (sections R18 to
+R22) attacked the extraction, the constraint bench and the surrogate's cost,
+with short ngspice runs on a din0 cut at ss_100C_1v40 that are not
+committed. Its figures are quoted from that document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Switching the 45 load flip-flops of the din0 cut moves the clk_buf
+       crossing by -0.169 to +0.196 ps a bit, with a sign that depends on
+       when the bit switches, so a transient with a second experiment would
+       always break a 0.1 ps rejection limit.
+     - high
+     - No rejection. Each experiment's data offset is taken against its own
+       capture cell's CLK crossing, and the single-experiment delay from the
+       clock pin to that crossing is added. The path decks measure that
+       crossing and the capture cell's own CLK to Q already
+       (``clock_net_rise``, ``capture_rise``).
+     - Not built: ``plan:reference-sessions`` (one search with one and with
+       eight experiments on the cut in ngspice within 0.5 ps, once per clock
+       driver).
+   * - R19
+     - The class rule splits each address port into six classes, so the 1 KB
+       macro has 17 classes and 68 constraint arcs to check, not 28.
+     - high
+     - Classes are formed on the netlist (``doc/extract.rst``). The netlist
+       gives the 17 classes the review counted for the 1 KB macro and 19 for
+       the 2 KB macro. csb0 and web0 share their first level and differ in
+       what their inverter on Q drives, which the rule compares.
+     - ``KitMacros.OneKilobyteMacroGivesSeventeenClasses``,
+       ``KitMacros.TwoKilobyteMacroGivesNineteenClasses``; the counts of
+       checks and anchors stand with ``plan:calibration``.
+   * - R20
+     - About 66,000 surrogate transients a corner at 13.3 s each would take
+       days; the target is 0.3 s a transient.
+     - high
+     - Both criteria share transients, the target is 0.3 s measured on the
+       din0 cut, and CI recomputes only the anchor and check points.
+     - ``plan:surrogate:speed`` carries the measured time of a whole din0
+       path deck; ``windowfit bench path`` prints both tools' times at every
+       corner.
+   * - R21
+     - 10% of the clock-pin-to-Q delay at ss_100C_1v40 (698.5 ps, of which
+       519.8 ps is the clock driver) allows 39% pushout of the capture stage.
+     - medium
+     - Pushout is judged on the capture cell's own CLK-to-Q delay. The path
+       decks measure it in both simulators (``capture_rise``,
+       ``capture_fall``), and ``windowfit bench path`` holds it to 5% or 2 ps
+       of ngspice.
+     - ``windowfit bench path``; the criterion itself stands with
+       ``plan:measure``.
+   * - R22
+     - The bit-cell latch devices are BSIM3 cards that windowfit's table
+       sweep cannot read, so a hoisting check run through windowfit could
+       never pass.
+     - high
+     - ngspice compares each hoisted geometry with the kit's subcircuit in
+       one deck. No cut holds a latch device: the cuts of both macros keep
+       sky130_fd_pr nfet_01v8, pfet_01v8 and special_nfet_01v8 devices only.
+     - Not built: ``plan:reference-sessions``; the cuts' devices in the path
+       decks that ``windowfit extract`` writes.
