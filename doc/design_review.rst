@@ -24,7 +24,8 @@ review of the same sections as built, and the eighth a review of the sample
 library's refinement of the plan's sections Sample library, Measurements and
 Output, each by a reviewer with the same reading. The ninth holds the fourth
 round of that document (sections R18 to R22), on extraction, the constraint
-bench and the surrogate's cost.
+bench and the surrogate's cost, and the tenth a review of the extraction as
+built, by a reviewer with the same reading.
 
 The figures of rows R1 to R22 are quoted from that document and were not
 measured again for this table, except where a row names the run that
@@ -846,3 +847,104 @@ committed. Its figures are quoted from that document.
        sky130_fd_pr nfet_01v8, pfet_01v8 and special_nfet_01v8 devices only.
      - Not built: ``plan:reference-sessions``; the cuts' devices in the path
        decks that ``windowfit extract`` writes.
+
+Review of the extraction
+------------------------
+
+The refinement under review: pin classes by capture cell, clock pin, the
+cells on Q and what their outputs drive; cuts of whole leaf cells with held
+inputs, linear gate loads and merged identical loads; uniform backgrounds
+from a three-valued switch-level evaluation, with each flip-flop started by
+``.ic``; path decks of a 5 ps transition, a 2.5 ns period and a 2 ps step;
+and the bench against ngspice with the merge and depth checks. The reviewer
+read only the specification, the plan, its review and a note of that
+refinement with the decks written at tt_025C_1v80, and ran edited copies of
+those decks in ngspice-45 at tt_025C_1v80, ss_100C_1v40, ff_100C_1v65 and
+ss_n40C_1v28. Those runs are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A 2.5 ns period cannot carry a slow-end slew: a 2.56 ns slew's 3.2 ns
+       ramp runs past the clock's falling edge, and ngspice only warns of the
+       non-increasing PWL times. din0's clock_net_fall came out 329.8 ps
+       against 452.5 ps with a long enough period.
+     - high
+     - The deck writer refuses a ramp longer than a quarter of the period,
+       and windowfit's reader refuses PWL times that do not increase. The
+       period of slow-end decks must follow the slew and the corner, which
+       comes with the slow-end axes.
+     - ``PathDeck.RampTooLongForThePeriodIsAnError``;
+       ``plan:measure:slow-end-slews``.
+   * - E2
+     - At ss_n40C_1v28 the second capture settles at about 4.33 ns, past the
+       4.25 ns end of the run, so output_fall is never measured.
+     - high
+     - Extraction stops with an error naming the period when either capture
+       of the background runs takes more than 0.8 of the half period.
+       ss_100C_1v40 leaves about 0.5 ns to spare.
+     - ``PathWindow.CaptureMustSettleInsideFourFifthsOfTheHalfPeriod``;
+       the cold corner stands with ``plan:corner:ss_n40C_1v28``.
+   * - E3
+     - ngspice-45 stops with "timestep too small" on a 2 ps step at a
+       13.3 ns slew, at every phase corner and the cold one; 5 to 80 ps
+       steps complete and move clock_net_rise by up to 1.3 ps.
+     - medium
+     - The step of slow-end decks must follow the run's length and be
+       recorded with the reference, which comes with the slow-end axes.
+     - ``plan:measure:slow-end-slews``.
+   * - E4
+     - The output of csb0's inverter on Q (cs) also gates a kept pnand2_0,
+       so the cut gave it no load for the two gates outside it. The missing
+       13 fF moved capture_rise by 0.26 ps at tt and 1.89 ps at
+       ss_n40C_1v28, and the Q slew by 7% to 9%.
+     - medium
+     - Every output of a kept cell carries the gate capacitance of every gate
+       outside the cut on its net, whether or not a kept cell is on it too.
+       With the load the reviewer's csb0 cut agreed with one more level of
+       fanout within 0.07 ps.
+     - ``Cut.OutputThatAlsoGatesAKeptCellCarriesItsOutsideLoad``; spec row
+       ``path_depth_difference`` on csb0.
+   * - E5
+     - din0's deeper cut equals its cut, because the write driver's outputs
+       reach channels only, so the depth check of din0 holds by construction.
+     - medium
+     - The check runs on din0 as planned and on addr0_5 and csb0, whose
+       deeper cuts add cells, and the bench counts the classes whose deeper
+       cut adds cells. The reviewer's wish to run it at the cold corner
+       waits for that corner.
+     - Spec row ``path_depth_classes`` (at least one); ``plan:corner:ss_n40C_1v28``.
+   * - E6
+     - The hold decks were never run in both simulators, though they hold
+       states no setup deck has (din0's pnand2_0 output swings to 0 V with cs
+       at 1, addr0_1_3's inbar_1 at 1).
+     - medium
+     - ``windowfit bench path`` runs every class's setup and hold deck in
+       windowfit and in ngspice.
+     - Spec row ``path_crossing_error``.
+
+Not adopted: adding the held levels of the other inputs of the cells on Q
+to the class key. Flipping addr0_1_3's inbar_1 moved capture_fall by
+1.66 ps, but both pins of that class see the same levels, and the reviewer
+found no pair of one class that differs.
+
+The reviewer found sound: uniform 1 gave the earlier rising crossing of both
+clock nets at every phase corner and at ss_n40C_1v28 for slews from 5 ps to
+13.3 ns, by 11.4 to 28.1 ps on clk0 and 1.9 to 5.2 ps on clk1, and no mixed
+pattern can be earlier, because the other flip-flops' clock loads add; a
+setup bisection on the din0 cut at ss_n40C_1v28 gave the same order as the
+crossings (-840.82 ps against -863.67 ps); every held level is the static
+level at the edge; 100 fF on the merged flip-flops' outputs moved nothing by
+more than 0.0005 ps; 200 fF on each bit line moved nothing; and the class
+splits are real (addr0_5, addr0_6 and addr0_7 differ in capture_fall by up
+to 4.3 ps at tt and 7.1 ps at ss_n40C_1v28). The falling clock crossing
+orders the patterns the other way round (272.64 ps at 1 against 271.97 ps at
+0 at tt), which bears on the background of min_pulse_width in the second
+phase.

@@ -4,6 +4,7 @@
 #include "extract/flow.h"
 #include "extract/graph.h"
 #include "extract/logic.h"
+#include "extract/path_deck.h"
 #include "reader_helpers.h"
 #include "spice/reader.h"
 #include "spice/template.h"
@@ -459,4 +460,63 @@ TEST(PathWindow, CaptureMustSettleInsideFourFifthsOfTheHalfPeriod)
         }
     }
     EXPECT_THROW(check_window({{"output_rise", 0.5e-9}}, half, "deck"), ExtractionError);
+}
+
+namespace {
+
+// a path deck of pin a of fanout.sp, every node of a flip-flop at 0 V or the supply
+std::string fanout_deck(double transition, double period)
+{
+    Macro macro = read_macro("fanout.sp");
+    std::vector<int> clock_pins{macro.deck.circuit.find_node("clk")};
+    auto levels = background_levels(*macro.graph, capture, clock_pins, true);
+    CapturePath path = capture_path(*macro.graph, "a", capture, clocks);
+    Cut cut = cut_path(*macro.graph, path, capture, levels, unit_capacitance);
+    CaptureStates states;
+    for (const auto& [node, name] : local_names(*macro.graph, path.capture)) {
+        states.low[name] = 0;
+        states.high[name] = 1.8;
+    }
+    Stimulus stimulus;
+    stimulus.transition = transition;
+    stimulus.period = period;
+    stimulus.thresholds.slew_lower_rise = stimulus.thresholds.slew_lower_fall = 10;
+    stimulus.thresholds.slew_upper_rise = stimulus.thresholds.slew_upper_fall = 90;
+    PathDeck deck;
+    deck.macro = "top";
+    deck.class_name = "a_c";
+    deck.corner = "tt_025C_1v80";
+    deck.background = "setup";
+    deck.pattern = true;
+    deck.pins = {"a", "c"};
+    deck.supply = 1.8;
+    return path_deck(std::string(WINDOWFIT_SOURCE_DIR) + "/decks/path.sp", deck, *macro.graph, path, cut, capture,
+                     states, stimulus);
+}
+
+}
+
+TEST(PathDeck, DeckReadsBackWithItsSourcesLoadsAndStates)
+{
+    std::string text = fanout_deck(5e-12, 2.5e-9);
+    spice::Deck deck = spice::read_spice_text(text, "a_c.setup.sp");
+    EXPECT_EQ(deck.circuit.transistors.size(), 5u + 2 + 2 + 5 + 2);
+    EXPECT_EQ(deck.measurements.size(), 8u);
+    ASSERT_TRUE(deck.tran.has_value());
+    EXPECT_DOUBLE_EQ(deck.tran->stop, 500e-12 + 1.5 * 2.5e-9);
+    EXPECT_TRUE(contains(text, "vheld1 b 0 1.8"));
+    EXPECT_TRUE(contains(text, "m=2"));
+
+    // the path's own flip-flop starts low, the merged others high
+    EXPECT_TRUE(contains(text, ".ic v(qa)=0\n"));
+    EXPECT_TRUE(contains(text, ".ic v(qb)=1.8\n"));
+
+    // the 10-90 transition of 5 ps is a 6.25 ps ramp
+    EXPECT_TRUE(contains(text, "vclock clk 0 pwl(0 0 5e-10 0 5.0625e-10 1.8"));
+}
+
+TEST(PathDeck, RampTooLongForThePeriodIsAnError)
+{
+    EXPECT_NO_THROW(fanout_deck(0.49e-9, 2.5e-9));
+    EXPECT_THROW(fanout_deck(0.51e-9, 2.5e-9), std::invalid_argument);
 }
