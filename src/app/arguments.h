@@ -7,6 +7,8 @@
 #include <algorithm>
 #include <cstdio>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -45,6 +47,17 @@ inline std::vector<std::filesystem::path> decks_in(const std::filesystem::path& 
     if (decks.empty())
         throw mna::InputError({folder.string(), 0}, "no .sp deck in the folder");
     return decks;
+}
+
+// the whole text of a deck; one that cannot be opened is an error naming it
+inline std::string deck_text(const std::filesystem::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    if (!in)
+        throw mna::InputError({path.string(), 0}, "cannot open deck");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
 }
 
 }

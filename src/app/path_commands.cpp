@@ -58,16 +58,6 @@ const extract::Background& background_of(const extract::CornerPaths& paths, cons
     throw std::runtime_error("no background measured for clock pin " + clock_pin);
 }
 
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw mna::InputError({path.string(), 0}, "cannot open deck");
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // a class the configuration's [checks] names
 const extract::PinClass& class_named(const extract::LoadedMacro& macro, const std::string& name)
 {
@@ -204,7 +194,7 @@ int command_bench_path(const std::vector<std::string>& arguments)
 
         std::string stem = written.class_name + "_" + written.role;
         fs::path folder = runs / "ngspice" / stem;
-        auto reference = ngspice::run_measurements(deck, ngspice::insert_before_end(read_text(written.file), reference_lines),
+        auto reference = ngspice::run_measurements(deck, ngspice::insert_before_end(deck_text(written.file), reference_lines),
                                                    folder);
         double reference_seconds = ngspice::analysis_seconds(folder / "ngspice.log");
         if (written.role == "setup")

@@ -46,16 +46,6 @@ mna::Integration method_named(const std::string& name)
     throw std::invalid_argument("--method is be or trap, not " + name);
 }
 
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw mna::InputError({path.string(), 0}, "cannot open deck");
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 double elapsed_ms(std::chrono::steady_clock::time_point since)
 {
     return std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - since).count();
@@ -87,7 +77,7 @@ Compared compare_deck(const fs::path& path, mna::Integration method, const fs::p
     auto measured = tran::measure(deck, tran::run_transient(deck, settings));
     compared.windowfit_ms = elapsed_ms(started);
 
-    std::string text = ngspice::insert_before_end(read_text(path), ngspice_options(settings));
+    std::string text = ngspice::insert_before_end(deck_text(path), ngspice_options(settings));
     started = std::chrono::steady_clock::now();
     auto reference = ngspice::run_measurements(deck, text, run_folder);
     compared.ngspice_ms = elapsed_ms(started);
@@ -279,7 +269,7 @@ int bench_chain(const std::vector<std::string>& arguments)
         fs::path run_folder = runs / "chain" / run.corner.name / stem;
         std::string options = ngspice_options(settings) + ".options acct\n";
         std::string text = ngspice::insert_before_end(
-            read_text(paths[index]), reference_lines.empty() ? ngspice_corner_lines(run, options) : reference_lines + options);
+            deck_text(paths[index]), reference_lines.empty() ? ngspice_corner_lines(run, options) : reference_lines + options);
         auto reference = ngspice::run_measurements(deck, text, run_folder);
         double reference_ms = 1000 * ngspice::transient_seconds(run_folder / "ngspice.log");
 
