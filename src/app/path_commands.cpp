@@ -209,6 +209,8 @@ int command_bench_path(const std::vector<std::string>& arguments)
                   << picoseconds(worst.windowfit) << " ps, ngspice " << picoseconds(worst.ngspice) << " ps; "
                   << figure(own_seconds, 3) << " s against " << figure(reference_seconds, 3) << " s\n";
         std::cout << stem << "_worst_share = " << figure(worst.gate_share, 4) << "\n";
+        for (auto& error : errors)
+            error.name = stem + " " + error.name;
         everything.insert(everything.end(), errors.begin(), errors.end());
     }
     double worst_target = 0;
