@@ -16,7 +16,10 @@ The run starts from the operating point at time zero, with every source at
 the value of its waveform at that time and every capacitor open. A node named
 on an ``.ic`` card is held at its value by a 1e10 S conductance during the
 operating point and released for the transient, as ngspice does without
-``uic``. The capacitor currents start at zero. The operating point may take
+``uic``. Such a node converges on its voltage change alone: the hold turns
+round-off of 1e-17 V into 1e-7 A, which no tolerance on the node's own
+currents would pass, and a path deck's Q held near 0 V found no operating
+point at ss_100C_1v40 until it did. The capacitor currents start at zero. The operating point may take
 up to 100 Newton iterations, and only the nodes of a diode or a transistor
 are limited to 0.3 V per iteration there, so a linear supply of any voltage
 is reached in one solve. When a circuit with transistors finds no operating

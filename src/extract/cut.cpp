@@ -59,7 +59,6 @@ Cut cut_path(const Graph& graph, const CapturePath& path, const CaptureCell& cap
         }
 
     // the fanout of the capture cell's output, level by level
-    std::vector<int> level{path.capture};
     std::vector<int> level_outputs{path.output_node};
     for (int depth = 1; depth <= options.depth; ++depth) {
         std::vector<int> next;
@@ -75,7 +74,6 @@ Cut cut_path(const Graph& graph, const CapturePath& path, const CaptureCell& cap
         for (int cell : next)
             for (int node : output_nodes(graph, cell))
                 level_outputs.push_back(node);
-        level = next;
     }
 
     // nodes the cut drives: the stimulus and every output of a kept cell
@@ -142,10 +140,8 @@ Cut cut_path(const Graph& graph, const CapturePath& path, const CaptureCell& cap
 
     // identical gate loads merged
     std::map<std::string, int> representative_of;
-    std::map<int, std::string> key_of;
     for (int cell : kept.order) {
         std::string key = describe(cell);
-        key_of[cell] = key;
         cut.transistors_as_cut += static_cast<int>(graph.cell(cell).transistors.size());
         bool mergeable = options.merge && clock_loads.count(cell) > 0;
         if (mergeable) {
