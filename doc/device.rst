@@ -212,6 +212,16 @@ from for its currents, and from the source named on its card for its
 charges, so that the charge Jacobian stays continuous where vds changes
 sign.
 
+Below vds = 0 the sweep keeps ngspice's ``qd``, which is the charge of the
+channel's drain and so of the netlist source. The solver reads the netlist
+drain's own charge there, minus the sum of ``qg``, ``qd`` and ``qb``, at
+every grid node of that half, so the interpolant stays smooth across
+vds = 0. Read as swept, the idle middle pfet of nor3b_1's stack at
+vds = 0.5 uV had a drain-source capacitance block with a negative
+eigenvalue, and the pulled-down cells case (``tests/cases/pulled_down``)
+grew away from its operating point at ff_100C_1v65 until Newton failed at
+1.98 ps.
+
 Every accepted time point at which any transistor's bias lies beyond any of
 its axes is counted, and every run with transistors prints the count. A
 comparison with a reference that has such a point is void, and the chain

@@ -20,7 +20,10 @@ struct Axis {
 
 // quantities of the bias table; currents flow from the node into the
 // terminal, charges are the terminal's own (signs as for an n-channel device
-// with the p-channel's already turned), junction charge excluded
+// with the p-channel's already turned), junction charge excluded. Below
+// vds = 0 the drain charge is ngspice's qd, which belongs to the channel's
+// drain, the netlist source; evaluate() reads the netlist drain's own there
+// with DrainCharge::of_terminal
 enum Quantity { drain_current, gate_current, body_current, gate_charge, drain_charge, body_charge, quantity_count };
 
 // tables of one geometry at one corner, in amperes and coulombs for a
