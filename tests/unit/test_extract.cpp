@@ -169,6 +169,15 @@ TEST(MacroNetlist, TruncatedNetlistIsAnErrorAtItsLine)
     EXPECT_TRUE(contains(failure.message, "unterminated .subckt top"));
 }
 
+TEST(MacroNetlist, GarbledNetlistIsAnErrorAtItsLine)
+{
+    auto failure = input_failure([] { spice::read_subcircuit(extract_case("garbled.sp"), "top", "vss"); });
+    ASSERT_TRUE(failure.thrown);
+    EXPECT_TRUE(contains(failure.file, "garbled.sp"));
+    EXPECT_EQ(failure.line, 6);
+    EXPECT_TRUE(contains(failure.message, "bad number 1x5"));
+}
+
 TEST(MacroNetlist, MissingSubcircuitOrGroundPortIsAnError)
 {
     auto missing = input_failure([] { spice::read_subcircuit(extract_case("fanout.sp"), "nokit_macro", "vss"); });
