@@ -106,7 +106,7 @@ step. The pivot test is that of the MNA core.
    * - minimum step
      - maximum step / 2^36
    * - truncation-error factor trtol
-     - 7
+     - 5
    * - charge floor chgtol
      - 1e-14 C
 
@@ -141,7 +141,12 @@ the tolerance of each capacitor is
    trtol * max(reltol * max(|q_0|, |q_1|, chgtol), h * (reltol * max(|i_0|, |i_1|) + abstol))
 
 and the attempt is accepted when no capacitor's error exceeds its
-tolerance.
+tolerance. ngspice takes trtol = 7. windowfit takes 5, because with 7 the
+20-stage inv_1 chain at ss_100C_1v40, stepped at most 20 ps, gave its last
+falling slew as 19.48 ps against ngspice's 17.45 ps at a 1 ps step, 1.016 of
+the 5%-or-2 ps bound (spec row ``chain_coarse_error`` in the CI run of
+4a876bd), once the kit's transistors read their own drain charge. With 5 the
+same run gives 18.30 ps and takes 8% more points.
 
 The first step after a breakpoint has no earlier points of its own, so it is
 judged when the next attempt has converged, by the second difference through

@@ -23,9 +23,13 @@ struct Settings {
     double vntol = 1e-6;
     double abstol = 1e-12;
 
-    // truncation-error tolerance as ngspice sets it: trtol times the larger of
-    // reltol of the charge (at least chgtol) and the current tolerance
-    double trtol = 7;
+    // truncation-error tolerance in ngspice's form: trtol times the larger of
+    // reltol of the charge (at least chgtol) and the current tolerance.
+    // trtol is 5, tighter than ngspice's 7, because with 7 the 20-stage
+    // chain stepped at most 20 ps missed ngspice's 1 ps run at ss_100C_1v40
+    // (a 19.5 ps last slew against 17.4 ps) once kit transistors read their
+    // own drain charge
+    double trtol = 5;
     double chgtol = 1e-14;
 
     double voltage_limit = 0.3;
