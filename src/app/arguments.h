@@ -60,4 +60,8 @@ inline std::string deck_text(const std::filesystem::path& path)
     return text.str();
 }
 
+// a file of windowfit's source tree, such as decks/path.sp, found from the
+// folder of the running binary
+std::filesystem::path source_file(const std::string& relative);
+
 }

@@ -314,7 +314,7 @@ int command_map(const std::vector<std::string>& arguments)
         "design", po::value<std::string>()->required(), "Verilog design")(
         "top", po::value<std::string>()->required(), "top module")(
         "work", po::value<std::string>()->default_value("build/runs/map"), "run folders")(
-        "script", po::value<std::string>()->default_value(WINDOWFIT_SOURCE_DIR "/yosys/map.tcl"), "Yosys Tcl script");
+        "script", po::value<std::string>()->default_value(source_file("yosys/map.tcl").string()), "Yosys Tcl script");
     po::positional_options_description positional;
     positional.add("liberty", 1).add("design", 1);
     auto values = parse(arguments, options, positional);

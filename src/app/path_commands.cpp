@@ -30,8 +30,6 @@ namespace windowfit::app {
 
 namespace {
 
-const char* const default_template = WINDOWFIT_SOURCE_DIR "/decks/path.sp";
-
 double elapsed_seconds(std::chrono::steady_clock::time_point since)
 {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - since).count();
@@ -98,7 +96,7 @@ int command_extract(const std::vector<std::string>& arguments)
     options.add_options()("config", po::value<std::string>()->required(), "macro configuration")(
         "corner", po::value<std::vector<std::string>>(), "corner, as tt_025C_1v80 (default: the configuration's)")(
         "runs", po::value<std::string>()->default_value("build/runs"), "run folders")(
-        "template", po::value<std::string>()->default_value(default_template), "path deck template");
+        "template", po::value<std::string>()->default_value(source_file("decks/path.sp").string()), "path deck template");
     po::positional_options_description positional;
     positional.add("config", 1);
     auto values = parse(arguments, options, positional);
@@ -153,7 +151,7 @@ int command_bench_path(const std::vector<std::string>& arguments)
     options.add_options()("config", po::value<std::string>()->required(), "macro configuration")(
         "corner", po::value<std::string>()->required(), "corner, as tt_025C_1v80")(
         "runs", po::value<std::string>()->default_value("build/runs"), "run folders")(
-        "template", po::value<std::string>()->default_value(default_template), "path deck template")(
+        "template", po::value<std::string>()->default_value(source_file("decks/path.sp").string()), "path deck template")(
         "reference-header", po::value<std::string>(),
         "models and .temp of ngspice's side, in place of the corner's own (signoff's $SIGNOFF_HEADER)");
     po::positional_options_description positional;
