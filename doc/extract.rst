@@ -86,7 +86,7 @@ the classes.
 
 The 1 KB macro gives the 17 classes that the plan's review counted
 ("Design review of the windowfit plan", section R19), in the extraction run
-of e63decf on the development machine:
+of d7c9bab on the development machine:
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ For each clock pin the first class on it is run in windowfit under both
 patterns at the corner. The pattern with the earlier rising crossing of the
 clock net is the setup background and the other the hold background. Both
 crossings, from the clock pin's 50% point, in the extraction runs of
-e63decf:
+d7c9bab on the development machine:
 
 .. list-table::
    :header-rows: 1
@@ -224,33 +224,33 @@ e63decf:
    * - 1 KB
      - clk0
      - tt_025C_1v80
-     - 276.32 ps
-     - 264.90 ps
+     - 276.62 ps
+     - 265.22 ps
    * - 1 KB
      - clk0
      - ss_100C_1v40
-     - 509.55 ps
-     - 491.35 ps
+     - 509.56 ps
+     - 491.36 ps
    * - 1 KB
      - clk0
      - ff_100C_1v65
      - 281.57 ps
-     - 271.04 ps
+     - 271.05 ps
    * - 1 KB
      - clk1
      - tt_025C_1v80
-     - 239.30 ps
-     - 237.35 ps
+     - 239.66 ps
+     - 237.69 ps
    * - 1 KB
      - clk1
      - ss_100C_1v40
-     - 450.44 ps
-     - 447.05 ps
+     - 450.45 ps
+     - 447.06 ps
    * - 1 KB
      - clk1
      - ff_100C_1v65
      - 244.25 ps
-     - 242.35 ps
+     - 242.36 ps
    * - 2 KB
      - clk0
      - tt_025C_1v80
@@ -259,8 +259,8 @@ e63decf:
    * - 2 KB
      - clk0
      - ss_100C_1v40
-     - 525.08 ps
-     - 507.42 ps
+     - 525.10 ps
+     - 507.43 ps
    * - 2 KB
      - clk0
      - ff_100C_1v65
@@ -274,8 +274,8 @@ e63decf:
    * - 2 KB
      - clk1
      - ss_100C_1v40
-     - 457.34 ps
-     - 453.73 ps
+     - 457.35 ps
+     - 453.74 ps
    * - 2 KB
      - clk1
      - ff_100C_1v65
@@ -373,7 +373,7 @@ calibration and the unseen-point checks against full-macro ngspice runs.
 Results
 -------
 
-The bench path runs of e63decf on the 8-core development machine, the three
+The bench path runs of 54a0684 on the 8-core development machine, the three
 corners side by side while other jobs ran, with the kit's model section on
 ngspice's side (``--reference-header`` not given), gave:
 
@@ -385,13 +385,13 @@ ngspice's side (``--reference-header`` not given), gave:
      - ss_100C_1v40
      - ff_100C_1v65
    * - worst share of 5% or 2 ps, 272 measurements of 34 decks
-     - 0.057
-     - 0.035
-     - 0.053
+     - 0.054
+     - 0.036
+     - 0.050
    * - worst share of 3.75% or 1.5 ps
-     - 0.076
-     - 0.046
-     - 0.071
+     - 0.072
+     - 0.049
+     - 0.067
    * - points outside the tables
      - 0
      - 0
@@ -405,31 +405,35 @@ ngspice's side (``--reference-header`` not given), gave:
      - 0, 0.027, 0.049 ps
      - 0, 0.008, 0.028 ps
    * - windowfit over ngspice, time of the 34 decks
-     - 1.54
-     - 1.52
-     - 1.60
+     - 1.56
+     - 1.66
+     - 1.70
    * - din0 setup deck, windowfit against ngspice
-     - 3.6 s, 1.95 s
-     - 3.9 s, 2.3 s
-     - 3.4 s, 2.3 s
+     - 3.5 s, 2.9 s
+     - 3.6 s, 2.1 s
+     - 3.1 s, 1.4 s
 
-The worst measurement is an output slew at every corner. The merged cut of
-din0 holds 78 transistors and the one kept apart 1,046; addr0_5's deeper cut
-adds 32 transistors and csb0's 6. windowfit's time is the whole run with its
-operating point and ngspice's its total analysis time, without the model
-load of about 9 s a deck. A whole din0 deck of 2,200 time points takes
+The worst measurement is an output slew at every corner (din0's setup deck
+at tt, addr0_0's hold deck at ss, addr1_0's hold deck at ff). The merged cut
+of din0 holds 78 transistors and the one kept apart 1,046; addr0_5's deeper
+cut adds 32 transistors and csb0's 6. windowfit's time is the whole run with
+its operating point and ngspice's its total analysis time, without the model
+load of about 9 s a deck. A whole din0 deck of about 2,200 time points takes
 windowfit about 3.5 s here, against the 0.3 s a transient that the
-surrogate's cost needs (``plan:surrogate:speed``).
+surrogate's cost needs (``plan:surrogate:speed``). The CI run of 4a876bd,
+before the solver's trtol went from 7 to 5, gave the same bounds' figures
+within 0.004 on two cores.
 
 Extraction time and memory
 --------------------------
 
-``windowfit extract`` of all three corners took 55 s for the 1 KB macro
-and 94 s for the 2 KB macro, with a peak of 576 MB and 702 MB, in the runs
-of 8037260 on the development machine while other jobs ran and with the
-device tables already cached. Reading and flattening took 2.1 s for the
-143,910 transistors of the 1 KB macro and 5.4 s for the 277,250 of the 2 KB
+``windowfit extract`` of all three corners took 63 s for the 1 KB macro
+and 100 s for the 2 KB macro, with a peak of 576 MB and 705 MB, in the runs
+of d7c9bab on the development machine while other jobs ran and with the
+device tables already cached. Reading and flattening took 2.4 s for the
+143,910 transistors of the 1 KB macro and 4.7 s for the 277,250 of the 2 KB
 macro. Forming the classes takes under 0.02 s, and each corner's two
-background runs and its decks 16 to 32 s. A corner whose tables are not
-cached first sweeps the 13 geometries of the cuts and their loads, about
-5 minutes on one thread.
+background runs and its decks 19 to 32 s. A corner whose tables are not
+cached first sweeps the 13 geometries of the cuts and their loads; in the CI
+run of 4a876bd on two cores the extraction stage of both macros at three
+corners, sweeps included, took 410 s.
