@@ -985,8 +985,16 @@ Deck read_subcircuit(const std::string& path, const std::string& name, const std
     Deck deck;
     deck.file = path;
     deck.circuit.title = name;
+
+    // the file's own models and options size the cards inside the subcircuit
     std::map<std::string, int> models;
     Pending pending;
+    for (const Card& card : netlist.cards) {
+        if (card.fields.front() == ".model")
+            read_model(card, card.where.file, deck.circuit, models);
+        else if (is_option(card))
+            read_options(card, card.where.file, deck.options, pending);
+    }
     Build build{netlist, deck, models, pending, {}};
     Scope top;
     top.open.push_back(name);

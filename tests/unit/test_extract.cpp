@@ -188,6 +188,14 @@ TEST(MacroNetlist, MissingSubcircuitOrGroundPortIsAnError)
     EXPECT_TRUE(contains(file.message, "cannot open netlist"));
 }
 
+TEST(MacroNetlist, FileOptionsSizeTheSubcircuitsCards)
+{
+    spice::Deck deck = spice::read_subcircuit(extract_case("scaled.sp"), "top", "vss");
+    ASSERT_EQ(deck.circuit.transistors.size(), 1u);
+    EXPECT_EQ(deck.circuit.transistors[0].parameters,
+              (std::vector<std::pair<std::string, double>>{{"l", 0.15e-6}, {"w", 1e-6}}));
+}
+
 TEST(MacroNetlist, InstancesAreRecordedWithTheirPorts)
 {
     Macro macro = read_macro("fanout.sp");
